@@ -13,10 +13,10 @@ xmb3 pbc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=2
 xmb4 pbc pbc nbcr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 11, L 0.5, 10 uA
 xrb0 nbcr vss vss sky130_fd_pr__res_high_po_0p69 l=52 $ 25 kohm
 
-* pmos cascode bias, 10 uA through 40 kohm
+* pmos cascode bias, 10 uA through 55 kohm leaves 0.5 V across the folding sources
 xmb6 nbpcr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
-xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 12, L 0.5, 10 uA
-xrb1 vdd pbcr vss sky130_fd_pr__res_high_po_0p69 l=84 $ 40 kohm
+xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 12, L 0.25, 10 uA
+xrb1 vdd pbcr vss sky130_fd_pr__res_high_po_0p69 l=116 $ 55 kohm
 
 * tail, 60 uA
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 11, L 1, 60 uA
@@ -53,14 +53,14 @@ xso4n foldb po2 dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xso4p foldb po2b dacp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascodes, 30 uA a side, dac injected at their sources
-xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.5, 30 uA
-xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.5, 30 uA
+xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.25, 30 uA
+xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.25, 30 uA
 
-* nmos cascodes and sinks, a third of each sink under cmfb
+* nmos cascodes and sinks, 10 of 26 uA under cmfb
 xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 11, L 0.5, 30 uA
 xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 11, L 0.5, 30 uA
-xm9 sna ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 11, L 1, 20 uA
-xm10 snb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 11, L 1, 20 uA
+xm9 sna ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 11, L 1, 16 uA
+xm10 snb ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 11, L 1, 16 uA
 xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
 xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
 
@@ -87,14 +87,16 @@ xrra vdd cmr vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
 xrrb cmr vss vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
 
 * cmfb amplifier, degenerated lvt pair, pmos loads mirrored into the cmo diode
+* L 0.35 loads: |vth| nears 1 V from L 0.5 up and would starve the pair, while
+* L 0.15 leaves the cmo mirror off by 2x through its unequal vsd
 xm17 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 11, L 1, 20 uA
 xrca cmsa cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm, pair gm/ID 15 down to 8
 xrcb cmra cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm
 xm18 cmds cms cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15, L 1, 10 uA
 xm19 cmdr cmr cmra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15, L 1, 10 uA
-xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 8, L 1, 10 uA
-xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 8, L 1, 10 uA
-xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 8, L 1, 10 uA
+xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
+xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
+xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
 xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
 
 * wire estimates

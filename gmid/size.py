@@ -1,4 +1,9 @@
-"""Device sizing from gm/ID, L and a bandwidth or transconductance target."""
+"""Device sizing from gm/ID, L and a transconductance or bandwidth target.
+
+The flow is that of Jespers and Murmann, Systematic Design of Analog CMOS Circuits,
+chapter 3: de-normalisation from gm/ID and ID/W (section 3.1.3), the fan-out bound
+fT/fu >= 10 (section 3.1.1), and iteration for drain self-loading (section 3.1.7).
+"""
 
 import math
 from dataclasses import dataclass
@@ -7,10 +12,8 @@ from gmid.table import TableError
 
 # fT must be at least this multiple of the frequency that matters to the device
 FT_RATIO = 10
-# narrower devices of all three kinds have no model bin
-MIN_WIDTH = 0.42
-TOLERANCE = 1e-6
-ITERATIONS = 50
+TOLERANCE = 1e-7
+ITERATIONS = 200
 
 
 class SizingError(RuntimeError):
@@ -19,6 +22,8 @@ class SizingError(RuntimeError):
 
 @dataclass(frozen=True)
 class Sizing:
+    """One sized device, a single nf=1 instance of width w."""
+
     device: str
     w: float        # um
     l: float        # um
@@ -36,7 +41,17 @@ class Sizing:
 
 
 def size(table, gm_id, L, gm=None, fu=None, cload=None, f_matter=None, vds=0.9, vsb=0.0):
-    """Size one device from gm, or from fu into cload including its own drain capacitance."""
+    """Size one device at gm/ID (1/V), L (um), VDS and VSB (V, magnitudes).
+
+    Either gm (S) is given, or fu (Hz) into cload (F), in which case the device's own drain
+    capacitance is added to cload and gm is found again until W settles. fT must be at least
+    FT_RATIO times f_matter (Hz), which defaults to fu. Because ID/W depends on W, every
+    pass looks the table up at the width found so far, and at the table's widest W beyond
+    it, where the narrow-width effect has died out. The kit's nf>1 devices do not behave
+    as nf separate fingers, so the result is one nf=1 device; a wide device is split into
+    repeated instances only where the table still holds at their width.
+    Raises SizingError when the target cannot be met and TableError outside the table.
+    """
     if gm is not None and (fu is not None or cload is not None):
         raise SizingError("give either gm, or fu and cload, not both")
     if gm is None and (fu is None or cload is None):
@@ -45,51 +60,61 @@ def size(table, gm_id, L, gm=None, fu=None, cload=None, f_matter=None, vds=0.9, 
         if fu is None:
             raise SizingError("f_matter is needed when gm is given")
         f_matter = fu
+    for name, value in (("gm", gm), ("fu", fu), ("f_matter", f_matter)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise SizingError(f"{name} must be positive, not {value}")
+    if cload is not None and not (math.isfinite(cload) and cload >= 0):
+        raise SizingError(f"cload must not be negative, not {cload}")
 
-    def look(quantity):
-        return table.lookup(quantity, L=L, gm_id=gm_id, vds=vds, vsb=vsb)
+    def look(quantity, width):
+        return table.lookup(quantity, L=L, gm_id=gm_id, vds=vds, vsb=vsb,
+                            w=min(width, table.widest))
 
-    id_w = look("id_w")
-    cdd_w = look("cdd_w")
-    cgg_w = look("cgg_w")
-    gm_cgg = look("gm_cgg")
-    ft = gm_cgg / (2 * math.pi)
-    if ft < FT_RATIO * f_matter:
-        raise SizingError(f"{table.device} at gm/ID={gm_id:g} L={L:g}: fT is {ft / 1e6:.4g} MHz, "
-                          f"below {FT_RATIO} x {f_matter / 1e6:.4g} MHz")
+    where = f"{table.device} at gm/ID={gm_id:g} L={L:g}"
+    narrowest = float(table.axes["w"][0])
 
-    # self-loading: the drain capacitance grows with W, so gm is found again for the new load
-    iterations = 0
-    if gm is None:
-        cdd = 0.0
-        for iterations in range(1, ITERATIONS + 1):
-            gm = 2 * math.pi * fu * (cload + cdd)
-            width = gm / gm_id / id_w
-            updated = cdd_w * width
-            if abs(updated - cdd) <= TOLERANCE * (cload + updated):
-                cdd = updated
-                gm = 2 * math.pi * fu * (cload + cdd)
-                break
-            cdd = updated
+    # self-loading, starting from Cdd = 0 at the widest W
+    width = table.widest
+    cdd = 0.0
+    for iterations in range(1, ITERATIONS + 1):
+        id_w = look("id_w", width)
+        cdd_w = look("cdd_w", width)
+        if gm is None:
+            loading = 2 * math.pi * fu * cdd_w / (gm_id * id_w)
+            if loading >= 1:
+                raise SizingError(f"{where}: the drain capacitance alone holds fu below "
+                                  f"{fu / 1e6:.4g} MHz (2 pi fu Cdd/W is {loading:.3g} of gm/W)")
+            target = 2 * math.pi * fu * (cload + cdd)
         else:
-            raise SizingError(f"{table.device} at gm/ID={gm_id:g} L={L:g}: drain self-loading "
-                              f"did not converge in {ITERATIONS} iterations "
-                              f"(2 pi fu Cdd/W = {2 * math.pi * fu * cdd_w:.3g} A/V/um against "
-                              f"gm/W = {gm_id * id_w:.3g})")
+            target = gm
+        updated = target / gm_id / id_w
+        if updated < narrowest * (1 - 1e-9):
+            raise SizingError(f"{where}: W={updated:.3g} um is narrower than the narrowest "
+                              f"swept, {narrowest:g} um")
+        settled = iterations > 1 and abs(updated - width) <= TOLERANCE * updated
+        width = updated
+        cdd = cdd_w * width
+        if settled:
+            break
+    else:
+        raise SizingError(f"{where}: W did not settle in {ITERATIONS} passes (last {width:.4g} um)")
 
-    current = gm / gm_id
-    width = current / id_w
-    if width < MIN_WIDTH:
-        raise SizingError(f"{table.device}: W={width:.3g} um is below the kit's {MIN_WIDTH} um")
-    return Sizing(device=table.device, w=width, l=L, id=current, gm=gm, gm_id=gm_id, ft=ft,
-                  gm_gds=look("gm_gds"), vgs=look("vgs"), vds=vds, vsb=vsb,
-                  cdd=cdd_w * width, cgg=cgg_w * width, iterations=iterations)
+    current = target / gm_id
+    ft = look("gm_cgg", width) / (2 * math.pi)
+    if ft < FT_RATIO * f_matter:
+        raise SizingError(f"{where}: fT is {ft / 1e6:.4g} MHz, below {FT_RATIO} x "
+                          f"{f_matter / 1e6:.4g} MHz")
+    return Sizing(device=table.device, w=width, l=L, id=current, gm=target, gm_id=gm_id, ft=ft,
+                  gm_gds=look("gm_gds", width), vgs=look("vgs", width), vds=vds, vsb=vsb,
+                  cdd=look("cdd_w", width) * width, cgg=look("cgg_w", width) * width,
+                  iterations=iterations)
 
 
 def describe(name, sizing):
-    """One line for a block's sizing script."""
-    return (f"{name}  W={sizing.w:.2f}u L={sizing.l:g}u gm/ID={sizing.gm_id:.3g} "
-            f"ID={sizing.id * 1e6:.2f}uA")
+    """One line for a block's sizing script, in the form of the netlist's comment."""
+    return (f"{name}  W={sizing.w:.2f}u L={sizing.l:g}u "
+            f"gm/ID={sizing.gm_id:.3g} ID={sizing.id * 1e6:.2f}uA "
+            f"VGS={sizing.vgs:.3f} fT={sizing.ft / 1e9:.3g}GHz gm/gds={sizing.gm_gds:.3g}")
 
 
 __all__ = ["Sizing", "SizingError", "TableError", "describe", "size"]

@@ -23,8 +23,9 @@ VGS = tuple(round(0.025 * step, 3) for step in range(73))
 VDS = (0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 
-# 10 um sits in the widest W bin (7 um and up), where the analog devices are
-WIDTH = 10.0
+# below about 10 um the kit's narrow-width effect moves ID/W by 10% or more, so W is
+# an axis and not a scale factor; from 10 to 20 um ID/W moves by about 1%
+WIDTHS = (0.42, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 20.0)
 
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgbo",
               "cdd", "capbd", "vbs", "vds", "vth", "vdsat")
@@ -49,14 +50,16 @@ def vector(device, index, parameter):
     return f"@m.{prefix}{index}.m{full_name(device)}[{parameter}]"
 
 
-def deck(devices, lengths, vgs, vds, vsb, header, includes=(), width=WIDTH, data="run"):
-    """Text of one deck that sweeps every device and length in parallel on shared nodes."""
+def geometries(lengths, widths):
+    return [(length, width) for length in lengths for width in widths]
+
+
+def deck(devices, lengths, widths, vgs, vds, vsb, header, includes=(), data="run"):
+    """Text of one deck that sweeps every device, length and width in parallel on shared nodes."""
     vgs_step = vgs[1] - vgs[0]
-    lines = [
-        "gm/ID characterisation sweep",
-        f".include {header}",
-    ]
+    lines = ["gm/ID characterisation sweep"]
     lines += [f".include {path}" for path in includes]
+    lines += [f".include {header}"]
     lines += [
         "vgn gn 0 dc 0",
         "vdn dn 0 dc 0",
@@ -71,16 +74,17 @@ def deck(devices, lengths, vgs, vds, vsb, header, includes=(), width=WIDTH, data
         polarity = DEVICES[device]["polarity"]
         prefix = DEVICES[device]["prefix"]
         nodes = "dn gn 0 bn" if polarity == "n" else "dp gp 0 bp"
-        for index, length in enumerate(lengths):
+        for index, (length, width) in enumerate(geometries(lengths, widths)):
             lines.append(f"{prefix}{index} {nodes} {full_name(device)} "
                          f"w={width:g} l={length:g} nf=1 {junctions(width)}")
 
+    count = len(lengths) * len(widths)
     saved = [vector(device, index, parameter)
              for device in devices
-             for index in range(len(lengths))
+             for index in range(count)
              for parameter in PARAMETERS]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "set numdgt=12"]
+    # wrdata slows down badly with thousands of vectors, so every sweep goes to a binary rawfile
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
     for start in range(0, len(saved), 8):
         lines.append("save " + " ".join(saved[start:start + 8]))
 
@@ -91,35 +95,51 @@ def deck(devices, lengths, vgs, vds, vsb, header, includes=(), width=WIDTH, data
         for drain in vds:
             lines.append(f"alter vdn dc={drain:g}")
             lines.append(f"dc vgn {vgs[0]:g} {vgs[-1]:g} {vgs_step:g}")
-            for start in range(0, len(saved), 64):
-                chunk = " ".join(saved[start:start + 64])
-                lines.append(f"wrdata {data}_{run}_{start // 64}.txt {chunk}")
+            lines.append(f"write {data}_{run}.raw")
             lines.append("destroy all")
             run += 1
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def read_columns(path, names):
-    """Columns of one wrdata file, checked against the vector names it should hold."""
-    with open(path) as handle:
-        head = handle.readline().split()
-        body = handle.read()
-    expected = ["v-sweep"] + list(names)
-    if [name.lower() for name in head] != [name.lower() for name in expected]:
-        raise SweepError(f"{path}: unexpected columns {' '.join(head[:3])} ...")
+def read_raw(path, names):
+    """Scale and named vectors of one binary ngspice rawfile (complex for an AC analysis)."""
     try:
-        values = np.array(body.split(), dtype=float)
-    except ValueError as error:
-        raise SweepError(f"{path}: {error}") from None
-    if values.size % len(expected):
-        raise SweepError(f"{path}: {values.size} numbers do not fill {len(expected)} columns")
-    values = values.reshape(-1, len(expected))
-    return values[:, 0], {name: values[:, index + 1] for index, name in enumerate(names)}
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read ({error})") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SweepError(f"{path}: not a binary rawfile")
+    header = blob[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"^([A-Za-z. ]+):[ \t]*(.*)$", header, re.M))
+    try:
+        variables = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SweepError(f"{path}: no variable or point count in the header") from None
+    width = 2 if "complex" in fields.get("Flags", "") else 1
+    listed = re.findall(r"^\s+(\d+)\s+(\S+)\s+\S+", header.split("\nVariables:", 1)[-1], re.M)
+    # rawfiles wrap currents and voltages of a device, as in i(@m...[id])
+    order = [re.sub(r"^[iv]\((@.*)\)$", r"\1", name.lower()) for _, name in listed]
+    if len(order) != variables:
+        raise SweepError(f"{path}: {len(order)} variables listed, header says {variables}")
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * width * variables * points:
+        raise SweepError(f"{path}: {len(body)} bytes of data, "
+                         f"expected {8 * width * variables * points}")
+    data = np.frombuffer(body, dtype="<f8" if width == 1 else "<c16").reshape(points, variables)
+    if not np.all(np.isfinite(data)):
+        raise SweepError(f"{path}: data not finite")
+    position = {name: index for index, name in enumerate(order)}
+    missing = [name for name in names if name.lower() not in position]
+    if missing:
+        raise SweepError(f"{path}: vector {missing[0]} is missing")
+    return data[:, 0], {name: data[:, position[name.lower()]] for name in names}
 
 
-def reduce(raw, vds, vsb):
-    """Table quantities from the raw operating-point vectors of one device and length."""
+def reduce(raw, vds, vsb, width):
+    """Table quantities from the raw operating-point vectors of one device, length and width."""
     current = raw["id"]
     if np.any(current <= 0):
         raise SweepError("drain current not positive at some point")
@@ -137,20 +157,45 @@ def reduce(raw, vds, vsb):
     cgg = raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]
     cdd = raw["cdd"] + raw["cgdo"] + raw["capbd"]
     return {
-        "id_w": current / WIDTH,
+        "id_w": current / width,
         "gm_id": gm / current,
         "gm_gds": gm / gds,
         "gm_cgg": gm / cgg,
-        "cdd_w": cdd / WIDTH,
-        "cgg_w": cgg / WIDTH,
+        "cdd_w": cdd / width,
+        "cgg_w": cgg / width,
         "vth": raw["vth"],
         "vdsat": raw["vdsat"],
     }, (rs, rd)
 
 
+def problems(text):
+    """Lines of an ngspice log that void its results."""
+    return [line.strip() for line in text.splitlines()
+            if re.search(r"\berror\b|singular|failed|aborted|too small|no such|"
+                         r"could not find|unable to|undefined", line, re.I)]
+
+
+def check_log(text, work, runs, points):
+    """The temperature that ngspice ran at, once every sweep is known to be whole."""
+    if found := problems(text):
+        raise SweepError(f"ngspice reported: {found[0]} (see {work / 'sweep.log'})")
+    temperatures = set(re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+)", text))
+    if len(temperatures) != 1:
+        raise SweepError(f"ngspice ran at temperatures {sorted(temperatures)}")
+    counts = [int(count) for count in re.findall(r"No\. of Data Rows : (\d+)", text)]
+    if len(counts) != runs or any(count != points for count in counts):
+        raise SweepError(f"expected {runs} sweeps of {points} points, ngspice gave {counts}")
+    return float(temperatures.pop()), sum(counts)
+
+
 def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths=LENGTHS,
-          vgs=VGS, vds=VDS, vsb=VSB, includes=(), work=None, log=sys.stderr):
-    """Run one ngspice sweep at a corner and write one table per device; returns their paths."""
+          widths=WIDTHS, vgs=VGS, vds=VDS, vsb=VSB, includes=(), work=None, log=None):
+    """Sweep devices at one corner in one ngspice run and write one table each.
+
+    header is a model header file (default: gmid.kit's for the corner); includes are read
+    before it, so a netlist given there comes first in the deck.
+    Returns the paths of the tables, under out/CORNER/.
+    """
     for device in devices:
         if device not in DEVICES:
             raise SweepError(f"unknown device {device!r}; known: {', '.join(DEVICES)}")
@@ -165,71 +210,70 @@ def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths
         header = work / "header.spice"
         header.write_text(kit.header(corner))
     header = Path(header).resolve()
+    if not header.is_file():
+        raise SweepError(f"no model header {header}")
 
     deck_path = work / "sweep.spice"
-    deck_path.write_text(deck(devices, lengths, vgs, vds, vsb, header,
+    deck_path.write_text(deck(devices, lengths, widths, vgs, vds, vsb, header,
                               includes=[Path(path).resolve() for path in includes]))
-    for stale in work.glob("run_*.txt"):
+    for stale in work.glob("run_*.raw"):
         stale.unlink()
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
                             capture_output=True, text=True)
-    (work / "sweep.log").write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    (work / "sweep.log").write_text(text)
     if result.returncode != 0:
         raise SweepError(f"ngspice exited with {result.returncode}; see {work / 'sweep.log'}")
-    problems = [line for line in (result.stdout + result.stderr).splitlines()
-                if re.search(r"\berror\b|singular|failed|aborted", line, re.I)]
-    if problems:
-        raise SweepError(f"ngspice reported: {problems[0].strip()} (see {work / 'sweep.log'})")
-    temperatures = set(re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+)", result.stdout))
-    if len(temperatures) != 1:
-        raise SweepError(f"ngspice ran at temperatures {sorted(temperatures)}")
-    temperature = float(temperatures.pop())
-    counts = [int(count) for count in re.findall(r"No\. of Data Rows : (\d+)", result.stdout)]
-    runs = len(vds) * len(vsb)
-    if len(counts) != runs or any(count != len(vgs) for count in counts):
-        raise SweepError(f"expected {runs} sweeps of {len(vgs)} points, ngspice gave {counts}")
+    temperature, rows = check_log(text, work, len(vds) * len(vsb), len(vgs))
 
-    # raw[device][length index][parameter] -> array over (vsb, vds, vgs)
+    # raw[device][geometry index][parameter] -> array over (vsb, vds, vgs)
+    shapes = geometries(lengths, widths)
     names = [vector(device, index, parameter)
              for device in devices
-             for index in range(len(lengths))
+             for index in range(len(shapes))
              for parameter in PARAMETERS]
     raw = {device: [{parameter: np.empty((len(vsb), len(vds), len(vgs)))
                      for parameter in PARAMETERS}
-                    for _ in lengths]
+                    for _ in shapes]
            for device in devices}
     run = 0
     for body_index in range(len(vsb)):
         for drain_index in range(len(vds)):
-            for start in range(0, len(names), 64):
-                chunk = names[start:start + 64]
-                scale, columns = read_columns(work / f"run_{run}_{start // 64}.txt", chunk)
-                if not np.allclose(scale, vgs, rtol=0, atol=1e-6):
-                    raise SweepError(f"run {run}: swept VGS differs from the grid")
-                for name in chunk:
-                    match = re.fullmatch(r"@m\.x.(\d+)\.msky130_fd_pr__(\w+)\[(\w+)\]", name)
-                    index, device, parameter = int(match[1]), match[2], match[3]
-                    raw[device][index][parameter][body_index, drain_index] = columns[name]
+            scale, columns = read_raw(work / f"run_{run}.raw", names)
+            if np.iscomplexobj(scale) or not np.allclose(scale, vgs, rtol=0, atol=1e-6):
+                raise SweepError(f"run {run}: swept VGS differs from the grid")
+            for name in names:
+                match = re.fullmatch(r"@m\.x.(\d+)\.msky130_fd_pr__(\w+)\[(\w+)\]", name)
+                index, device, parameter = int(match[1]), match[2], match[3]
+                raw[device][index][parameter][body_index, drain_index] = columns[name]
             run += 1
+
+    # the rawfiles are large and are read once
+    for used in work.glob("run_*.raw"):
+        used.unlink()
 
     shape = (len(vsb), len(vds), len(vgs))
     vds_grid = np.broadcast_to(np.asarray(vds)[None, :, None], shape)
     vsb_grid = np.broadcast_to(np.asarray(vsb)[:, None, None], shape)
     written = []
     for device in devices:
-        data = {quantity: np.empty((len(lengths),) + shape) for quantity in QUANTITIES}
-        for index, length in enumerate(lengths):
+        data = {quantity: np.empty((len(lengths), len(widths)) + shape) for quantity in QUANTITIES}
+        resistances = []
+        for index, (length, width) in enumerate(shapes):
             try:
-                quantities, (rs, rd) = reduce(raw[device][index], vds_grid, vsb_grid)
+                quantities, (rs, rd) = reduce(raw[device][index], vds_grid, vsb_grid, width)
             except SweepError as error:
-                raise SweepError(f"{device} L={length}: {error}") from None
+                raise SweepError(f"{device} L={length:g} W={width:g}: {error}") from None
             for quantity in QUANTITIES:
-                data[quantity][index] = quantities[quantity]
-            print(f"{device} L={length:g}: rs={rs:.4g} rd={rd:.4g} ohm", file=log)
+                data[quantity][index // len(widths), index % len(widths)] = quantities[quantity]
+            resistances.append(rs * width)
+        if log is not None:
+            print(f"{device}: source resistance {min(resistances):.4g} to "
+                  f"{max(resistances):.4g} ohm um", file=log)
         path = table_path(device, corner, out)
-        write(path, device=device, corner=corner, temperature=temperature, width=WIDTH,
-              axes={"l": lengths, "vsb": vsb, "vds": vds, "vgs": vgs}, data=data,
-              points=sum(counts) * len(lengths))
+        write(path, device=device, corner=corner, temperature=temperature,
+              axes={"l": lengths, "w": widths, "vsb": vsb, "vds": vds, "vgs": vgs}, data=data,
+              points=rows * len(shapes))
         written.append(path)
     return written
 
@@ -238,12 +282,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gmid.sweep",
                                      description="sweep SKY130 devices and write gm/ID tables")
     parser.add_argument("--corner", required=True)
-    parser.add_argument("--header", help="model header (default: gmid.kit's for the corner)")
+    parser.add_argument("--header", help="model header file, such as $SIGNOFF_HEADER "
+                                         "(default: gmid.kit's header for the corner)")
     parser.add_argument("--out", default=str(DEFAULT_ROOT), help="table root")
     parser.add_argument("--devices", nargs="+", default=list(DEVICES), choices=list(DEVICES))
     args = parser.parse_args(argv)
     try:
-        paths = sweep(args.corner, header=args.header, out=args.out, devices=args.devices)
+        paths = sweep(args.corner, header=args.header, out=args.out, devices=args.devices,
+                      log=sys.stderr)
     except (SweepError, TableError, kit.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 
 import hashlib
 import io
+import itertools
 import math
 from pathlib import Path
 
@@ -10,10 +11,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_ROOT = ROOT / "build" / "gmid"
 
-FORMAT = "gmid table 1"
-AXES = ("l", "vsb", "vds", "vgs")
+FORMAT = "gmid table 2"
+AXES = ("l", "w", "vsb", "vds", "vgs")
+LOG_AXES = frozenset(("l", "w"))
 
-# quantities that span decades are interpolated as logarithms, and so is L
+# quantities that span decades are interpolated as logarithms, and so are L and W
 QUANTITIES = ("id_w", "gm_id", "gm_gds", "gm_cgg", "cdd_w", "cgg_w", "vth", "vdsat")
 LOGARITHMIC = frozenset(("id_w", "gm_id", "gm_gds", "gm_cgg", "cdd_w", "cgg_w"))
 UNITS = {"id_w": "A/um", "gm_id": "1/V", "gm_gds": "", "gm_cgg": "rad/s", "cdd_w": "F/um",
@@ -35,11 +37,11 @@ def table_path(device, corner, root=None):
 
 def data_lines(rows):
     buffer = io.StringIO()
-    np.savetxt(buffer, rows, fmt="%.10g")
+    np.savetxt(buffer, rows, fmt="%.7g")
     return buffer.getvalue()
 
 
-def write(path, device, corner, temperature, width, axes, data, points):
+def write(path, device, corner, temperature, axes, data, points):
     """Write one device's table; data maps each quantity to an array over AXES."""
     if tuple(axes) != AXES:
         raise TableError(f"axes must be {AXES}, not {tuple(axes)}")
@@ -67,7 +69,6 @@ def write(path, device, corner, temperature, width, axes, data, points):
         f"device {short_name(device)}",
         f"corner {corner}",
         f"temperature {temperature:g}",
-        f"width {width:g}",
     ]
     for name in AXES:
         values = " ".join(f"{value:.10g}" for value in axes[name])
@@ -115,7 +116,7 @@ def parse_header(path, lines):
         else:
             fields[key] = words[1:]
         position += 1
-    for key in ("device", "corner", "temperature", "width", "points", "columns"):
+    for key in ("device", "corner", "temperature", "points", "columns"):
         if key not in fields:
             fail(path, f"missing header line '# {key} ...'")
     for name in AXES:
@@ -125,23 +126,33 @@ def parse_header(path, lines):
 
 
 class Table:
-    """One device at one corner; axes are L (um), VSB, VDS and VGS (V, magnitudes)."""
+    """One device at one corner.
 
-    def __init__(self, path, device, corner, temperature, width, axes, values):
+    The axes are L and W (um) of one nf=1 device, and VSB, VDS and VGS (V, magnitudes, so a
+    pfet_01v8 table reads like an nfet one). Every lookup interpolates linearly in the
+    logarithms of L, W and of the quantities that span decades, and raises TableError
+    outside the swept range.
+    """
+
+    def __init__(self, path, device, corner, temperature, axes, values):
         self.path = Path(path)
         self.device = device
         self.corner = corner
         self.temperature = temperature
-        self.width = width
         self.axes = axes
         self.values = values
         self.stored = {quantity: np.log(array) if quantity in LOGARITHMIC else array
                        for quantity, array in values.items()}
-        self.coordinates = {name: np.log(axes[name]) if name == "l" else axes[name]
+        self.coordinates = {name: np.log(axes[name]) if name in LOG_AXES else axes[name]
                             for name in AXES}
+
+    @property
+    def widest(self):
+        return float(self.axes["w"][-1])
 
     @classmethod
     def read(cls, path):
+        """Read and check a table written by gmid.sweep."""
         path = Path(path)
         try:
             text = path.read_text()
@@ -158,9 +169,8 @@ class Table:
         try:
             points = int(fields["points"][0])
             temperature = float(fields["temperature"][0])
-            width = float(fields["width"][0])
         except (IndexError, ValueError):
-            fail(path, "points, temperature or width is not a number")
+            fail(path, "points or temperature is not a number")
         shape = tuple(axes[name].size for name in AXES)
         if points != math.prod(shape):
             fail(path, f"header says {points} points, the axes make {math.prod(shape)}")
@@ -173,20 +183,19 @@ class Table:
             fail(path, f"garbled end line '{lines[-1]}'")
         body_lines = lines[start:end - 1]
         if len(body_lines) != points:
-            fail(path, f"{len(body_lines)} data rows, header says {points}")
+            fail(path, f"{len(body_lines)} data rows, header says {points} (truncated table)")
         if str(len(body_lines)) != trailer[2]:
             fail(path, f"{len(body_lines)} data rows, end line says {trailer[2]}")
 
-        width_columns = len(columns)
-        rows = np.empty((points, width_columns))
-        for number, line in enumerate(body_lines):
-            words = line.split()
-            if len(words) != width_columns:
-                fail(path, f"line {start + number + 1}: {len(words)} fields, expected {width_columns}")
-            try:
-                rows[number] = [float(word) for word in words]
-            except ValueError:
-                fail(path, f"line {start + number + 1}: not a number in '{line.strip()}'")
+        count = len(columns)
+        rows = None
+        try:
+            rows = np.array(" ".join(body_lines).split(), dtype=float)
+        except ValueError:
+            pass
+        if rows is None or rows.size != points * count:
+            bad_line(path, body_lines, start, count)
+        rows = rows.reshape(points, count)
         if not np.all(np.isfinite(rows)):
             bad = int(np.argwhere(~np.all(np.isfinite(rows), axis=1))[0][0])
             fail(path, f"line {start + bad + 1}: value not finite")
@@ -194,7 +203,7 @@ class Table:
         grids = np.meshgrid(*(axes[name] for name in AXES), indexing="ij")
         for index, name in enumerate(AXES):
             expected = grids[index].ravel()
-            wrong = np.flatnonzero(~np.isclose(rows[:, index], expected, rtol=1e-9, atol=1e-9))
+            wrong = np.flatnonzero(~np.isclose(rows[:, index], expected, rtol=1e-7, atol=1e-9))
             if wrong.size:
                 fail(path, f"line {start + wrong[0] + 1}: {name} is {rows[wrong[0], index]:g}, "
                            f"the grid has {expected[wrong[0]]:g} there")
@@ -209,44 +218,45 @@ class Table:
             if quantity in LOGARITHMIC and np.any(array <= 0):
                 fail(path, f"{quantity} is not positive everywhere")
             values[quantity] = array
-        return cls(path, fields["device"][0], fields["corner"][0], temperature, width, axes, values)
+        return cls(path, fields["device"][0], fields["corner"][0], temperature, axes, values)
 
     def locate(self, name, value):
         """Index and fraction of value along one axis; outside the grid raises."""
         grid = self.axes[name]
         low, high = grid[0], grid[-1]
         span = 1e-9 * max(1.0, abs(high))
-        if not (math.isfinite(value) and low - span <= value <= high + span):
-            raise TableError(f"{self.device} at {self.corner}: {name}={value:g} is outside "
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+                and low - span <= value <= high + span):
+            raise TableError(f"{self.device} at {self.corner}: {name}={value} is outside "
                              f"the swept range {low:g} to {high:g} ({self.path})")
         coordinate = self.coordinates[name]
-        point = math.log(value) if name == "l" else value
+        point = math.log(value) if name in LOG_AXES else value
         point = min(max(point, coordinate[0]), coordinate[-1])
         index = int(np.clip(np.searchsorted(coordinate, point, side="right") - 1,
                             0, coordinate.size - 2))
         fraction = (point - coordinate[index]) / (coordinate[index + 1] - coordinate[index])
         return index, fraction
 
-    def curves(self, l, vds, vsb):
-        """Every stored quantity against VGS at one L, VDS and VSB (stored form)."""
-        (il, fl), (ib, fb), (idr, fd) = (self.locate("l", l), self.locate("vsb", vsb),
-                                          self.locate("vds", vds))
+    def curves(self, l, w, vds, vsb):
+        """Every stored quantity against VGS at one L, W, VDS and VSB (stored form)."""
+        places = [self.locate(name, value) for name, value in (("l", l), ("w", w), ("vsb", vsb),
+                                                               ("vds", vds))]
         result = {}
         for quantity, array in self.stored.items():
             curve = np.zeros(array.shape[-1])
-            for dl, wl in ((0, 1 - fl), (1, fl)):
-                for db, wb in ((0, 1 - fb), (1, fb)):
-                    for dd, wd in ((0, 1 - fd), (1, fd)):
-                        weight = wl * wb * wd
-                        if weight:
-                            curve += weight * array[il + dl, ib + db, idr + dd]
+            for corner in itertools.product((0, 1), repeat=len(places)):
+                weight = math.prod(fraction if step else 1 - fraction
+                                   for step, (_, fraction) in zip(corner, places))
+                if weight:
+                    index = tuple(start + step for step, (start, _) in zip(corner, places))
+                    curve += weight * array[index]
             result[quantity] = curve
         return result
 
     def invert(self, curve, gm_id):
         """Index and fraction along VGS where gm/ID falls through gm_id, weak to strong."""
-        if not (math.isfinite(gm_id) and gm_id > 0):
-            raise TableError(f"gm/ID must be positive, not {gm_id}")
+        if not (isinstance(gm_id, (int, float, np.floating)) and math.isfinite(gm_id) and gm_id > 0):
+            raise TableError(f"gm/ID must be a positive number, not {gm_id}")
         target = math.log(gm_id)
         peak = int(np.argmax(curve))
         highest, lowest = math.exp(curve[peak]), math.exp(curve[-1])
@@ -262,13 +272,18 @@ class Table:
                          f"smallest tabulated {lowest:.4g} at VGS={self.axes['vgs'][-1]:g} "
                          f"({self.path})")
 
-    def lookup(self, quantity, L, vgs=None, gm_id=None, vds=0.9, vsb=0.0):
-        """One quantity at L (um), VDS and VSB, and either VGS or gm/ID."""
+    def lookup(self, quantity, L, vgs=None, gm_id=None, vds=0.9, vsb=0.0, w=None):
+        """One quantity at L (um), VDS and VSB, and either VGS or gm/ID.
+
+        quantity is vgs or one of QUANTITIES; w is the device width in um and defaults to
+        the widest in the table. Given gm/ID, the VGS is found on the side of the gm/ID peak
+        toward strong inversion.
+        """
         if quantity != "vgs" and quantity not in QUANTITIES:
             raise TableError(f"unknown quantity {quantity!r}; known: vgs, {', '.join(QUANTITIES)}")
         if (vgs is None) == (gm_id is None):
             raise TableError("give exactly one of vgs and gm_id")
-        curves = self.curves(L, vds, vsb)
+        curves = self.curves(L, self.widest if w is None else w, vds, vsb)
         if gm_id is None:
             index, fraction = self.locate("vgs", vgs)
         else:
@@ -281,7 +296,23 @@ class Table:
         return float(math.exp(value) if quantity in LOGARITHMIC else value)
 
 
+def bad_line(path, body_lines, start, count):
+    for number, line in enumerate(body_lines):
+        words = line.split()
+        if len(words) != count:
+            fail(path, f"line {start + number + 1}: {len(words)} fields, expected {count} (garbled)")
+        try:
+            [float(word) for word in words]
+        except ValueError:
+            fail(path, f"line {start + number + 1}: not a number in '{line.strip()}' (garbled)")
+    fail(path, "data rows do not parse (garbled)")
+
+
 def load(device, corner="typical", root=None):
+    """The table of one device (nfet_01v8, nfet_01v8_lvt, pfet_01v8) at one corner.
+
+    root defaults to build/gmid, where python3 -m gmid.sweep writes.
+    """
     path = table_path(device, corner, root)
     table = Table.read(path)
     if table.device != short_name(device):

@@ -1,5 +1,5 @@
 * clkgen block test, running clock
-.include ../../build/work_clkgen/header_typical.spice
+.include header.spice
 .include ../../cells/clkgen.spice
 
 .param duty=0.5 period=100n edge=1n delay=20n
@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* clock through the bench's 200 ohm source
+* clock through the 200 ohm source, held low for the first 20 ns
 vclk clksrc 0 pulse(0 {vdd} {delay} {edge} {edge} {duty*period-edge} {period})
 rclk clksrc clk 200
 

@@ -1,0 +1,40 @@
+thumbtrim cmrr: dc common-mode rejection from .op at 0.8 and 1.0 V, choppers held
+.include cells/thumbtrim.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* shunt at rest, common mode stepped
+vcm cm 0 0.8
+rlinep cm inp 100
+rlinen cm inn 100
+
+* clock held low
+vclk clks 0 0
+rclk clks clk 200
+
+* trim code 32
+vt5 t5 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rt4 trim4 0 1k
+rt5 t5 trim5 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 thumbtrim
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let out_diff = v(outp) - v(outn)
+wrdata cmrr_low.txt out_diff
+alter @vcm[dc] = 1.0
+op
+let out_diff = v(outp) - v(outn)
+wrdata cmrr_high.txt out_diff
+.endc
+.end

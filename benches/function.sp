@@ -1,0 +1,42 @@
+thumbtrim function: shunt stepped -40, 0, +40 mV with the choppers running
+.include cells/thumbtrim.spice
+
+* supply
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* shunt around the common mode, 10 mohm, then the 100 ohm lines
+vcm cm 0 {vcm}
+vshp shp cm pwl(0 -20m 2.5u -20m 2.502u 0 4.5u 0 4.502u 20m)
+vshn cm shn pwl(0 -20m 2.5u -20m 2.502u 0 4.5u 0 4.502u 20m)
+rshp shp sp 5m
+rshn shn sn 5m
+rlinep sp inp 100
+rlinen sn inn 100
+
+* 10 MHz clock through 200 ohm, 1 ns edges
+vclk clks 0 pulse(0 {vdd} 25n 1n 1n 49n 100n)
+rclk clks clk 200
+
+* trim code 32
+vt5 t5 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rt4 trim4 0 1k
+rt5 t5 trim5 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 thumbtrim
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option interp
+save v(outp) v(outn) v(sp) v(sn) i(vdd)
+tran 0.25n 6.5u
+wrdata function.txt v(outp) v(outn) v(sp) v(sn) i(vdd)
+.endc
+.end

@@ -1,0 +1,84 @@
+thumbtrim loop: differential and common-mode loop gain by Tian's method, choppers held
+.include cells/thumbtrim.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* shunt at rest
+vcm cm 0 {vcm}
+rlinep cm inp 100
+rlinen cm inn 100
+
+* clock held low
+vclk clks 0 0
+rclk clks clk 200
+
+* trim code 32
+vt5 t5 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rt4 trim4 0 1k
+rt5 t5 trim5 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 oap oan lap lan cmo cmi thumbtrim_open
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+* probes: series voltage from ota side to load side, current into the ota side
+* the n side is wired reversed, so equal ac values inject differentially
+vzp lap oap dc 0 ac 0
+vzn oan lan dc 0 ac 0
+izp 0 oap dc 0 ac 0
+izn oan 0 dc 0 ac 0
+vzc cmi cmo dc 0 ac 0
+izc 0 cmo dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+
+alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+ac dec 30 1 1g
+let vxp_re = real(v(oap))
+let vxp_im = imag(v(oap))
+let vxn_re = real(v(oan))
+let vxn_im = imag(v(oan))
+let vyp_re = real(v(lap))
+let vyp_im = imag(v(lap))
+let vyn_re = real(v(lan))
+let vyn_im = imag(v(lan))
+wrdata loop_dm_voltage.txt vxp_re vxp_im vxn_re vxn_im vyp_re vyp_im vyn_re vyn_im
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+ac dec 30 1 1g
+let ip_re = real(i(vzp))
+let ip_im = imag(i(vzp))
+let in_re = real(i(vzn))
+let in_im = imag(i(vzn))
+wrdata loop_dm_current.txt ip_re ip_im in_re in_im
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+alter @vzc[acmag] = 1
+ac dec 30 1 1g
+let vx_re = real(v(cmo))
+let vx_im = imag(v(cmo))
+let vy_re = real(v(cmi))
+let vy_im = imag(v(cmi))
+wrdata loop_cm_voltage.txt vx_re vx_im vy_re vy_im
+alter @vzc[acmag] = 0
+
+alter @izc[acmag] = 1
+ac dec 30 1 1g
+let i_re = real(i(vzc))
+let i_im = imag(i(vzc))
+wrdata loop_cm_current.txt i_re i_im
+.endc
+.end

@@ -1,0 +1,39 @@
+thumbtrim noise: input-referred noise from .noise with the choppers held, an estimate
+.include cells/thumbtrim.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* shunt as one source for the noise reference, then the 100 ohm lines
+vcm cm 0 {vcm}
+rshn cm sn 10m
+vshunt sp sn dc 0 ac 1
+rlinep sp inp 100
+rlinen sn inn 100
+
+* clock held low
+vclk clks 0 0
+rclk clks clk 200
+
+* trim code 32
+vt5 t5 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rt4 trim4 0 1k
+rt5 t5 trim5 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 thumbtrim
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+noise v(outp,outn) vshunt dec 20 1k 100meg
+setplot noise1
+wrdata noise.txt inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,10 @@
+* thumbtrim chopper macro
+.include ota.spice
+.include bias.spice
+.include trim_dac.spice
+.include clkgen.spice
+.include thumbtrim_open.spice
+
+.subckt thumbtrim vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5
+xcore vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 outp_ota outn_ota outp_ota outn_ota cm cm thumbtrim_open
+.ends thumbtrim

@@ -1,0 +1,94 @@
+* thumbtrim chopper with both loops opened at port pairs
+
+* 20 kohm input resistor, 4 x 4 array of 20 kohm units
+* the array averages 16 unit draws, so its mismatch is a quarter of one unit's
+.subckt rin_array a b vss
+xr00 a r1 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr01 a r1 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr02 a r1 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr03 a r1 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr10 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr11 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr12 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr13 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr20 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr21 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr22 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr23 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr30 r3 b vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr31 r3 b vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr32 r3 b vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr33 r3 b vss sky130_fd_pr__res_high_po_0p69 l=41.35
+.ends rin_array
+
+* 402 kohm feedback resistor, 20 units and a 2 kohm segment
+.subckt rf_string a b vss
+xr01 a r1 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr02 r1 r2 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr03 r2 r3 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr04 r3 r4 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr05 r4 r5 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr06 r5 r6 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr07 r6 r7 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr08 r7 r8 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr09 r8 r9 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr10 r9 r10 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr11 r10 r11 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr12 r11 r12 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr13 r12 r13 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr14 r13 r14 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr15 r14 r15 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr16 r15 r16 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr17 r16 r17 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr18 r17 r18 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr19 r18 r19 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr20 r19 r20 vss sky130_fd_pr__res_high_po_0p69 l=41.35
+xr21 r20 b vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ 2 kohm
+.ends rf_string
+
+* oap oan: ota outputs, lap lan: their loads, cmo cmi: cmfb output and sink gates
+.subckt thumbtrim_open vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 oap oan lap lan cmo cmi
+
+* bias, clock and trim
+xbias vdd vss ib_ota ib_dac bias
+xclk vdd vss clk ph1 ph1b ph2 ph2b po1 po1b po2 po2b clkgen
+xdac vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 trim5 dacp dacn trim_dac
+
+* amplifier
+xota vdd vss sump sumn oap oan dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib_ota cmo cmi ota
+
+* input and feedback resistors
+* the ota's side a (oap) follows sumn, so each feedback resistor crosses over
+xrinp inp sump vss rin_array
+xrinn inn sumn vss rin_array
+xrfp sump lan vss rf_string
+xrfn sumn lap vss rf_string
+
+* rf cf equals rin times the summing-node capacitance (0.7 pF of pair gate)
+xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
+xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
+
+* ripple filter, 10 kohm and 4.1 pF, 2.2 MHz with the 3 pF load
+xrop lap outp vss sky130_fd_pr__res_high_po_0p69 l=20.1 $ 10 kohm
+xron lan outn vss sky130_fd_pr__res_high_po_0p69 l=20.1 $ 10 kohm
+xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+
+* wire estimates
+cw_sump sump vss 15f
+cw_sumn sumn vss 15f
+cw_dacp dacp vss 10f
+cw_dacn dacn vss 10f
+cw_lap lap vss 20f
+cw_lan lan vss 20f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+cw_ph1 ph1 vss 15f
+cw_ph1b ph1b vss 15f
+cw_ph2 ph2 vss 15f
+cw_ph2b ph2b vss 15f
+cw_po1 po1 vss 15f
+cw_po1b po1b vss 15f
+cw_po2 po2 vss 15f
+cw_po2b po2b vss 15f
+.ends thumbtrim_open

@@ -1,0 +1,58 @@
+"""Gain error and supply current from the function bench's running transient."""
+
+import sys
+
+from measure.waves import WaveError, figure, period_mean, read, run_dir
+
+PERIOD = 100e-9
+GAIN = 20.0
+
+# averaging windows of the shunt levels, the last 10 periods of each
+LEVELS = {"negative": 1.5e-6, "zero": 3.5e-6, "positive": 5.5e-6}
+COUNT = 10
+
+
+def levels(data):
+    time = data["time"]
+    result = {}
+    for name, start in LEVELS.items():
+        output = data["v(outp)"] - data["v(outn)"]
+        shunt = data["v(sp)"] - data["v(sn)"]
+        result[name] = (period_mean(time, output, start, PERIOD, COUNT),
+                        period_mean(time, shunt, start, PERIOD, COUNT))
+    return result
+
+
+def gain(result):
+    (out_neg, in_neg), (out_pos, in_pos) = result["negative"], result["positive"]
+    step = in_pos - in_neg
+    if abs(step) < 1e-3:
+        raise WaveError(f"shunt step of {step * 1e3:.3g} mV is too small to judge gain")
+    return (out_pos - out_neg) / step
+
+
+def gain_error_pct(measured):
+    return 100 * abs(measured / GAIN - 1)
+
+
+def supply_current(data):
+    return -period_mean(data["time"], data["i(vdd)"], LEVELS["zero"], PERIOD, COUNT)
+
+
+def main():
+    data = read(run_dir() / "function.txt", ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "i(vdd)"])
+    result = levels(data)
+    measured = gain(result)
+    figure("gain_error_pct", gain_error_pct(measured))
+    figure("gain_vv", measured)
+    figure("idd_ma", supply_current(data) * 1e3)
+    out_zero, in_zero = result["zero"]
+    figure("output_offset_mv", (out_zero - GAIN * in_zero) * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

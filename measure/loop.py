@@ -1,0 +1,100 @@
+"""Loop gain and phase margin from Tian's double injection at a loop break.
+
+The break has a driving side x and a loaded side y, with the series source v(y) - v(x)
+and a current source into x. Voltage injection gives Tv = -v(x)/v(y), current injection
+gives Ti = i_x/i_y (the injected current splitting into the driver and into the load),
+and T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian et al., Striving for small-signal stability,
+IEEE Circuits and Devices Magazine, 2001).
+"""
+
+import sys
+
+import numpy as np
+
+from measure.waves import WaveError, figure, read, run_dir
+
+
+def complex_column(data, name):
+    return data[f"{name}_re"] + 1j * data[f"{name}_im"]
+
+
+def loop_gain(voltage_x, voltage_y, current_y, injected=1.0):
+    """T from the node voltages of the voltage run and the load current of the current run."""
+    if np.any(voltage_y == 0) or np.any(current_y == 0):
+        raise WaveError("a probe reading is exactly zero, so the loop was not excited")
+    t_voltage = -voltage_x / voltage_y
+    t_current = (injected - current_y) / current_y
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def phase_margin(frequency, gain):
+    """Margin at the first unity crossing of |T|, with the phase unwrapped from the lowest frequency.
+
+    A return ratio that starts at -180 degrees is accepted: the common-mode break also opens a
+    regenerative inner loop, and its Nyquist curve then circles -1 once anticlockwise.
+    """
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise WaveError(f"|T| is {magnitude[0]:.3g} at {frequency[0]:g} Hz, so there is no crossover")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise WaveError(f"|T| stays above 1 up to {frequency[-1]:g} Hz")
+    k = below[0]
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if phase[0] > 45 or phase[0] < -225 or -135 < phase[0] < -45:
+        raise WaveError(f"T has {phase[0]:.0f} degrees at {frequency[0]:g} Hz, neither 0 nor -180")
+    logs = np.log10(magnitude[[k - 1, k]])
+    fraction = logs[0] / (logs[0] - logs[1])
+    crossing = 10 ** (np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1]))
+    margin = 180 + phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return float(margin), float(crossing)
+
+
+def differential(folder):
+    voltage = read(folder / "loop_dm_voltage.txt",
+                   ["frequency"] + [f"{n}_{p}" for n in ("vxp", "vxn", "vyp", "vyn") for p in ("re", "im")])
+    current = read(folder / "loop_dm_current.txt",
+                   ["frequency"] + [f"{n}_{p}" for n in ("ip", "in") for p in ("re", "im")])
+    check_same_frequencies(voltage, current)
+    voltage_x = complex_column(voltage, "vxp") - complex_column(voltage, "vxn")
+    voltage_y = complex_column(voltage, "vyp") - complex_column(voltage, "vyn")
+    # i(vzp) flows from y to x; vzn is reversed, so i(vzn) flows from x to y on the n side
+    current_y = (-complex_column(current, "ip") - complex_column(current, "in")) / 2
+    return voltage["frequency"], loop_gain(voltage_x, voltage_y, current_y)
+
+
+def common_mode(folder):
+    voltage = read(folder / "loop_cm_voltage.txt", ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"])
+    current = read(folder / "loop_cm_current.txt", ["frequency", "i_re", "i_im"])
+    check_same_frequencies(voltage, current)
+    current_y = -complex_column(current, "i")
+    return voltage["frequency"], loop_gain(complex_column(voltage, "vx"), complex_column(voltage, "vy"), current_y)
+
+
+def check_same_frequencies(first, second):
+    if len(first["frequency"]) != len(second["frequency"]) or \
+            not np.allclose(first["frequency"], second["frequency"], rtol=1e-9):
+        raise WaveError("the voltage and current runs have different frequencies")
+
+
+def main():
+    folder = run_dir()
+    frequency, gain = differential(folder)
+    margin, crossing = phase_margin(frequency, gain)
+    figure("pm_dm_deg", margin)
+    figure("fc_dm_mhz", crossing / 1e6)
+    figure("loop_gain_dm_db", 20 * np.log10(abs(gain[0])))
+    frequency, gain = common_mode(folder)
+    margin, crossing = phase_margin(frequency, gain)
+    figure("pm_cm_deg", margin)
+    figure("fc_cm_mhz", crossing / 1e6)
+    figure("loop_gain_cm_db", 20 * np.log10(abs(gain[0])))
+    figure("phase_dc_cm_deg", float(np.degrees(np.angle(gain[0]))))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,231 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import ac, cmrr, function, loop, noise, startup, step
+from measure.waves import WaveError, peak_to_peak, period_mean, read
+
+
+def write(path, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# reader
+
+def test_read_columns(tmp_path):
+    path = write(tmp_path / "a.txt", ["time", "v(x)"], [[0, 1], [1, 3], [2, 5]])
+    data = read(path, ["time", "v(x)"])
+    assert list(data["v(x)"]) == [1, 3, 5]
+
+
+@pytest.mark.parametrize("text", [
+    "time v(x)\n0 1\n1\n",
+    "time v(x)\n0 1\n1 abc\n",
+    "time v(x)\n0 1\n1 nan\n",
+    "time v(y)\n0 1\n1 2\n",
+    "time v(x)\n0 1\n",
+    "",
+])
+def test_read_rejects_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        read(path, ["time", "v(x)"])
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(WaveError):
+        read(tmp_path / "none.txt", ["time"])
+
+
+# whole-period average
+
+def test_period_mean_removes_ripple():
+    time = np.linspace(0, 2e-6, 8001)
+    value = 0.25 + 0.1 * np.sin(2 * np.pi * 10e6 * time) + 0.05 * np.sign(np.sin(2 * np.pi * 10e6 * time))
+    assert period_mean(time, value, 0.5e-6, 100e-9, 10) == pytest.approx(0.25, abs=2e-4)
+
+
+def test_period_mean_outside_run():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(WaveError):
+        period_mean(time, time, 0.5e-6, 100e-9, 10)
+
+
+def test_peak_to_peak():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 3e-3 * np.sin(2 * np.pi * 10e6 * time)
+    assert peak_to_peak(time, value, 0, 1e-6) == pytest.approx(6e-3, rel=1e-3)
+
+
+# function
+
+def levels_data(gain, offset=0.0):
+    time = np.linspace(0, 6.5e-6, 26001)
+    shunt = np.where(time < 2.5e-6, -0.04, np.where(time < 4.5e-6, 0.0, 0.04))
+    output = gain * shunt + offset + 2e-3 * np.sin(2 * np.pi * 10e6 * time)
+    return {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
+            "v(sp)": 0.9 + shunt / 2, "v(sn)": 0.9 - shunt / 2, "i(vdd)": np.full_like(time, -4.2e-4)}
+
+
+def test_function_gain_and_current():
+    data = levels_data(19.8)
+    measured = function.gain(function.levels(data))
+    assert measured == pytest.approx(19.8, rel=1e-4)
+    assert function.gain_error_pct(measured) == pytest.approx(1.0, rel=1e-3)
+    assert function.supply_current(data) == pytest.approx(4.2e-4)
+
+
+def test_function_sign_of_gain():
+    measured = function.gain(function.levels(levels_data(-20.0)))
+    assert function.gain_error_pct(measured) == pytest.approx(200, rel=1e-3)
+
+
+def test_function_no_step():
+    data = levels_data(20.0)
+    data["v(sp)"] = np.full_like(data["time"], 0.9)
+    data["v(sn)"] = np.full_like(data["time"], 0.9)
+    with pytest.raises(WaveError):
+        function.gain(function.levels(data))
+
+
+# ac
+
+def single_pole(f3):
+    frequency = np.logspace(3, 8, 201)
+    return frequency, 20 / (1 + 1j * frequency / f3)
+
+
+def test_bandwidth_single_pole():
+    frequency, gain = single_pole(1.5e6)
+    assert ac.bandwidth(frequency, gain) == pytest.approx(1.5e6, rel=0.01)
+    assert ac.gain_error_pct(gain) == pytest.approx(0, abs=1e-3)
+
+
+def test_bandwidth_not_reached():
+    frequency, gain = single_pole(1e9)
+    with pytest.raises(WaveError):
+        ac.bandwidth(frequency, gain)
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.5, 0.3], [0.5, 0.3, 0.1]])
+def test_ac_worst_either_order(values):
+    assert ac.worst(values, max) == 0.5
+    assert ac.worst(values, min) == 0.1
+
+
+# loop
+
+def tian_readings(gain, ro, zl):
+    """Probe readings of a driver e = -gain v(y) behind ro, loaded by zl."""
+    v_y = 1 / (1 + gain + ro / zl)
+    v_x = v_y - 1
+    node = 1 / (1 / zl + (gain + 1) / ro)
+    return v_x, v_y, node / zl
+
+
+def test_tian_finite_impedances():
+    frequency = np.logspace(3, 9, 301)
+    s = 2j * np.pi * frequency
+    gain = 1e3 / ((1 + s / 2e4) * (1 + s / 5e7))
+    ro, zl = 2e3, 5e3 / (1 + s * 5e3 * 1e-12)
+    measured = loop.loop_gain(*tian_readings(gain, ro, zl))
+    assert np.allclose(measured, gain * zl / (ro + zl), rtol=1e-9)
+
+
+def two_pole_margin(p1, p2, dc):
+    frequency = np.logspace(0, 10, 200001)
+    s = 2j * np.pi * frequency
+    gain = dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    k = np.nonzero(np.abs(gain) < 1)[0][0]
+    return 180 + np.degrees(np.angle(gain[k]))
+
+
+def test_phase_margin_two_pole():
+    frequency = np.logspace(0, 10, 401)
+    s = 2j * np.pi * frequency
+    gain = 1e4 / ((1 + s / (2 * np.pi * 200)) * (1 + s / (2 * np.pi * 4e6)))
+    margin, crossing = loop.phase_margin(frequency, gain)
+    assert margin == pytest.approx(two_pole_margin(200, 4e6, 1e4), abs=0.3)
+    assert 1.5e6 < crossing < 2.5e6
+
+
+def test_phase_margin_inverted_start_is_accepted():
+    frequency = np.logspace(0, 10, 401)
+    s = 2j * np.pi * frequency
+    gain = -1e2 * (1 - s / (2 * np.pi * 1e3)) / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e9)))
+    margin, _ = loop.phase_margin(frequency, -gain)
+    assert margin > 0
+
+
+def test_phase_margin_no_crossover():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(WaveError):
+        loop.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e3))
+    with pytest.raises(WaveError):
+        loop.phase_margin(frequency, 1e3 * np.ones_like(frequency))
+
+
+def test_phase_margin_quadrature_start_fails():
+    frequency = np.logspace(0, 6, 61)
+    with pytest.raises(WaveError):
+        loop.phase_margin(frequency, -1j * 1e3 / (1 + 1j * frequency / 1e3))
+
+
+# step
+
+def test_settling_exponential():
+    time = np.linspace(0, 4e-6, 16001)
+    tau = 0.1e-6
+    value = np.where(time < 1.5e-6, 0.0, 0.8 * (1 - np.exp(-(time - 1.5e-6) / tau)))
+    settled = step.settling_time(time, value, 1.5e-6, 0.0, 0.8)
+    assert settled == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settling_negative_step():
+    time = np.linspace(0, 4e-6, 16001)
+    value = np.where(time < 1.5e-6, 0.8, 0.8 * np.exp(-(time - 1.5e-6) / 0.2e-6))
+    assert step.settling_time(time, value, 1.5e-6, 0.8, 0.0) == pytest.approx(0.2e-6 * math.log(100), rel=0.01)
+
+
+def test_settling_never_settles():
+    time = np.linspace(0, 4e-6, 1601)
+    value = np.where(time < 1.5e-6, 0.0, 0.8 + 0.1 * np.sin(2 * np.pi * 1e6 * time))
+    with pytest.raises(WaveError):
+        step.settling_time(time, value, 1.5e-6, 0.0, 0.8)
+
+
+# startup
+
+def test_startup_settle_time():
+    time = np.linspace(0, 30e-6, 3001)
+    common_mode = 0.9 * (1 - np.exp(-time / 1e-6))
+    current = -4e-4 * (1 - np.exp(-time / 2e-6))
+    expected = 2e-6 * math.log(1 / 0.02) - 1e-6
+    assert startup.settle_time(time, common_mode, current, 1e-6) == pytest.approx(expected, rel=0.02)
+
+
+def test_startup_dead_bias():
+    time = np.linspace(0, 30e-6, 301)
+    with pytest.raises(WaveError):
+        startup.settle_time(time, np.zeros_like(time), np.zeros_like(time), 1e-6)
+
+
+# noise and cmrr
+
+def test_noise_interpolation():
+    frequency = np.logspace(3, 8, 51)
+    density = 30e-9 * np.sqrt(1 + 1e5 / frequency)
+    assert noise.at_frequency(frequency, density, 10e6) == pytest.approx(30e-9 * math.sqrt(1.01), rel=1e-3)
+    with pytest.raises(WaveError):
+        noise.at_frequency(frequency, density, 1e9)
+
+
+def test_cmrr():
+    assert cmrr.cmrr_db(1e-3, 1e-3 + 2e-4 * 0.2) == pytest.approx(20 * math.log10(20 / 2e-4))
+    assert cmrr.cmrr_db(1e-3 + 2e-4 * 0.2, 1e-3) == pytest.approx(20 * math.log10(20 / 2e-4))
+    with pytest.raises(WaveError):
+        cmrr.cmrr_db(1e-3, 1e-3)
