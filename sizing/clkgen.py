@@ -53,7 +53,7 @@ SIZES = {
 }
 
 # The gap is set by the falling edges of the long stages, so the line starts with a short
-# stage. In schematic runs of the clkgen block deck the gap spread 1.38 times from
+# stage. In schematic runs of the clkgen block deck the gap spread 1.39 times from
 # fast_hot to slow_cold with nmos pull-downs in the long stages, and 1.75 times with
 # pmos pull-ups.
 CHAIN = ["delay_short", "delay_long", "delay_short", "delay_long"]

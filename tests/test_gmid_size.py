@@ -17,7 +17,7 @@ GRID = {
 ID_W = 1e-6                     # A/um
 CDD_W = 20e-15                  # F/um
 CGG_W = 2e-15                   # F/um
-GM_CGG = 2 * math.pi * 400e6    # rad/s, so fT is 400 MHz
+GM_CGG = 2 * math.pi * 1e9      # rad/s, so fT is 1 GHz
 
 
 def constant(tmp_path, id_w=ID_W, width_power=0.0, cdd_w=CDD_W, gm_cgg=GM_CGG):
@@ -56,7 +56,7 @@ def test_self_loading_matches_closed_form(tmp_path):
     assert sizing.cgg == pytest.approx(CGG_W * sizing.w, rel=1e-6)
     assert sizing.iterations > 5
     assert sizing.vgs == pytest.approx((3.4 - math.log(gm_id)) / 2.0, abs=1e-6)
-    assert sizing.ft == pytest.approx(400e6, rel=1e-6)
+    assert sizing.ft == pytest.approx(1e9, rel=1e-6)
     assert (sizing.l, sizing.vds, sizing.vsb) == (1.0, 0.7, 0.1)
 
 
@@ -91,12 +91,12 @@ def test_wider_than_the_table_uses_the_widest(tmp_path):
 
 
 def test_ft_rule_rejects_a_slow_device(tmp_path):
-    table = constant(tmp_path)
-    assert size(table, 15.0, 1.0, gm=1e-4, f_matter=39e6).ft == pytest.approx(400e6, rel=1e-6)
-    with pytest.raises(SizingError, match="fT is 400 MHz, below 10 x 41 MHz"):
-        size(table, 15.0, 1.0, gm=1e-4, f_matter=41e6)
-    with pytest.raises(SizingError, match="fT"):
-        size(table, 15.0, 1.0, fu=50e6, cload=1e-12)
+    table = constant(tmp_path, cdd_w=1e-18)
+    assert size(table, 15.0, 1.0, gm=1e-4, f_matter=99e6).ft == pytest.approx(1e9, rel=1e-6)
+    with pytest.raises(SizingError, match="fT is 1000 MHz, below 10 x 101 MHz"):
+        size(table, 15.0, 1.0, gm=1e-4, f_matter=101e6)
+    with pytest.raises(SizingError, match="fT is 1000 MHz, below 10 x 120 MHz"):
+        size(table, 15.0, 1.0, fu=120e6, cload=1e-12)
 
 
 def test_self_loading_beyond_reach_fails(tmp_path):

@@ -1,0 +1,125 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gmid import kit
+from model.offset import ModelError, OffsetModel, code_bits, running_scale
+from trim import bench
+from trim.search import search
+
+BINARY = tuple(10e-6 * 2 ** bit for bit in range(6))
+
+
+def test_code_bits():
+    assert code_bits(37) == [1, 0, 1, 0, 0, 1]
+    with pytest.raises(ModelError):
+        code_bits(64)
+    with pytest.raises(ModelError):
+        code_bits(-1)
+
+
+def test_model_step_and_range():
+    model = OffsetModel(BINARY, 0.0, 2.0)
+    assert model.step() == pytest.approx(20e-6)
+    assert model.range() == pytest.approx(31.5 * 20e-6)
+    assert model.offset(32) == 0.0
+    assert model.offset(33) == pytest.approx(20e-6)
+    assert model.dac(31.5) == pytest.approx(315e-6)
+
+
+def test_range_of_unequal_bits():
+    lopsided = (10e-6, 20e-6, 40e-6, 80e-6, 160e-6, 400e-6)
+    model = OffsetModel(lopsided, 0.0, 1.5)
+    assert model.range() == pytest.approx(1.5 * 710e-6 / 2)
+    flipped = OffsetModel(tuple(-weight for weight in lopsided), 0.0, 1.5)
+    assert flipped.range() == pytest.approx(model.range())
+    assert OffsetModel(BINARY, 0.0, 1.5).range() < model.range()
+
+
+def test_weights_count():
+    with pytest.raises(ModelError):
+        OffsetModel(BINARY[:5], 0.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("untrimmed", [-430e-6, -123e-6, -7e-6, 0.0, 5e-6, 77e-6, 301e-6, 435e-6])
+def test_search_leaves_half_a_step(sign, untrimmed):
+    model = OffsetModel(tuple(sign * weight for weight in BINARY), untrimmed, 1.4)
+    code = search(model)
+    assert abs(model.offset(code)) <= 0.5 * abs(model.step()) * (1 + 1e-9)
+
+
+def test_search_known_code():
+    model = OffsetModel(BINARY, 5 * 10e-6 * 1.5, 1.5)
+    assert search(model) == 27
+
+
+def test_running_scale():
+    assert running_scale(BINARY, 32, 100e-6, 40, 100e-6 + 1.4 * 80e-6) == pytest.approx(1.4)
+    with pytest.raises(ModelError):
+        running_scale(BINARY, 32, 0.0, 32, 1e-6)
+    with pytest.raises(ModelError):
+        running_scale(BINARY, 32, 0.0, 40, 10 * 80e-6)
+
+
+def test_lever_code():
+    assert bench.lever_code(20, 1e-4, True) == 20
+    assert bench.lever_code(30, 1e-4, True) == 24
+    assert bench.lever_code(33, -1e-4, True) == 40
+    assert bench.lever_code(33, 1e-4, False) == 40
+
+
+def test_header_at_replaces_condition():
+    text = ".option seed=3\n.temp 110\n.param vdd=1.89\n.param vcm=1.0\n"
+    replaced = bench.header_at(text, bench.TRIM_CONDITION)
+    assert ".temp 27\n" in replaced and ".param vdd=1.8\n" in replaced and ".param vcm=0.9\n" in replaced
+    assert ".option seed=3" in replaced
+
+
+def test_header_at_needs_each_line():
+    with pytest.raises(bench.BenchError):
+        bench.header_at(".temp 27\n.param vdd=1.8\n", bench.TRIM_CONDITION)
+
+
+def test_top_cells_leave_leaves(tmp_path):
+    (tmp_path / "open.spice").write_text(".subckt open a b\nr1 a b 1k\n.ends open\n")
+    (tmp_path / "top.spice").write_text(".include ota.spice\n.include open.spice\n.subckt top a b\nx1 a b open\n.ends top\n")
+    text = bench.top_cells(tmp_path / "top.spice")
+    assert ".subckt open a b" in text and "ota" not in text and ".include" not in text
+
+
+def test_top_cells_missing_include(tmp_path):
+    (tmp_path / "top.spice").write_text(".include nothere.spice\n")
+    with pytest.raises(bench.BenchError):
+        bench.top_cells(tmp_path / "top.spice")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_draws_must_match(tmp_path, order):
+    sample = object.__new__(bench.Sample)
+    runs = [("trim_held", (1e-3, 2e-3, 3e-3)), ("final", (1e-3, 2e-3, 3.1e-3))]
+    if order:
+        runs.reverse()
+    sample.draws = dict(runs)
+    with pytest.raises(bench.BenchError):
+        sample.check_draws()
+    sample.draws = {"a": (1e-3, 2e-3, 3e-3), "b": (1e-3, 2e-3, 3e-3)}
+    sample.check_draws()
+    sample.draws = {"a": (0.0, 0.0, 0.0), "b": (0.0, 0.0, 0.0)}
+    with pytest.raises(bench.BenchError):
+        sample.check_draws()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_same_draw_at_trim_and_corner(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((root / "cells" / f"{cell}.spice").read_text() for cell in bench.LEAVES))
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("fast_hot", mismatch=True, seed=5))
+    sample = bench.Sample(header, netlist, tmp_path)
+    sample.simulate("trim_condition", bench.TRIM_CONDITION, bench.code_params(32), "op")
+    sample.simulate("corner", bench.Condition(temp=110, vdd=1.89, vcm=1.0), bench.code_params(7, 0.503), "op")
+    sample.check_draws()
+    assert sample.draws["trim_condition"] == sample.draws["corner"]
