@@ -50,7 +50,8 @@ def simulate(deck_path):
     log = deck_path.with_suffix(".log")
     log.write_text(text)
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}; see {log}")
+        first = (sweep.problems(text) or ["no error line"])[0]
+        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {log}")
     if found := sweep.problems(text):
         raise BenchError(f"ngspice reported: {found[0]} (see {log})")
 

@@ -2,24 +2,24 @@
 .subckt ota vdd vss sump sumn outp outn dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib cmo cmi
 
 * bias reference, 10 uA in from the bias cell
-xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
+xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
 
 * pmos gate bias, 10 uA
-xmb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
-xmb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 7, L 3, 10 uA
+xmb1 pb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
+xmb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 6.6, L 3, 10 uA
 
 * nmos cascode bias, 10 uA through 25 kohm sets 0.25 V across the sinks
-xmb3 pbc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 7, L 3, 10 uA
-xmb4 pbc pbc nbcr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 11, L 0.5, 10 uA
+xmb3 pbc pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 6.6, L 3, 10 uA
+xmb4 pbc pbc nbcr vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 14.5, L 0.5, 10 uA
 xrb0 nbcr vss vss sky130_fd_pr__res_high_po_0p69 l=52 $ 25 kohm
 
 * pmos cascode bias, 10 uA through 55 kohm leaves 0.5 V across the folding sources
-xmb6 nbpcr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
-xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 12, L 0.25, 10 uA
+xmb6 nbpcr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
+xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13, L 0.25, 10 uA
 xrb1 vdd pbcr vss sky130_fd_pr__res_high_po_0p69 l=116 $ 55 kohm
 
 * tail, 60 uA
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 11, L 1, 60 uA
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12.5, L 1, 60 uA
 
 * input chopper, non-overlapping phases
 * lvt nmos because at 0.8 V common mode and 1.71 V both halves sit near threshold
@@ -33,14 +33,14 @@ xsi4n sumn ph2 gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xsi4p sumn ph2b gp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, two halves a side for the common-centroid array
-xm1a folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=2 ad=9.43 as=9.43 pd=65.58 ps=65.58 $ gm/ID 18, L 2, 15 uA
-xm1b folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=2 ad=9.43 as=9.43 pd=65.58 ps=65.58 $ gm/ID 18, L 2, 15 uA
-xm2a foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=2 ad=9.43 as=9.43 pd=65.58 ps=65.58 $ gm/ID 18, L 2, 15 uA
-xm2b foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=32.5 l=2 ad=9.43 as=9.43 pd=65.58 ps=65.58 $ gm/ID 18, L 2, 15 uA
+xm1a folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
+xm1b folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
+xm2a foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
+xm2b foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
 
-* folding sources, 60 uA a side
-xm3 folda pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/ID 7, L 3, 60 uA
-xm4 foldb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/ID 7, L 3, 60 uA
+* folding sources, 56 uA a side
+xm3 folda pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/ID 6.6, L 3, 56 uA, long for matching
+xm4 foldb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/ID 6.6, L 3, 56 uA, long for matching
 
 * output chopper, overlapping phases
 xso1n folda po1 dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,23 +52,23 @@ xso3p folda po2b dacn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xso4n foldb po2 dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso4p foldb po2b dacp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos cascodes, 30 uA a side, dac injected at their sources
-xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.25, 30 uA
-xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 12, L 0.25, 30 uA
+* pmos cascodes, 25 uA a side, dac injected at their sources
+xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 13, L 0.25, 25 uA
+xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 13, L 0.25, 25 uA
 
 * nmos cascodes and sinks, 10 of 26 uA under cmfb
-xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 11, L 0.5, 30 uA
-xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 11, L 0.5, 30 uA
-xm9 sna ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 11, L 1, 16 uA
-xm10 snb ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 11, L 1, 16 uA
-xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
-xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
+xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
+xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
+xm9 sna ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 12.5, L 1, 16 uA
+xm10 snb ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 12.5, L 1, 16 uA
+xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
+xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
 
-* second stages, 120 uA a side
-xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 10, L 0.5, 120 uA
-xm14 outn o1b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 10, L 0.5, 120 uA
-xm15 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 7, L 3, 120 uA
-xm16 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 7, L 3, 120 uA
+* second stages, 112 uA a side
+xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.5, 112 uA, sets the second pole
+xm14 outn o1b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.5, 112 uA, sets the second pole
+xm15 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
+xm16 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
 
 * miller compensation with nulling resistors
 xrza outp za vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm
@@ -89,15 +89,15 @@ xrrb cmr vss vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
 * cmfb amplifier, degenerated lvt pair, pmos loads mirrored into the cmo diode
 * L 0.35 loads: |vth| nears 1 V from L 0.5 up and would starve the pair, while
 * L 0.15 leaves the cmo mirror off by 2x through its unequal vsd
-xm17 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 11, L 1, 20 uA
+xm17 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12.5, L 1, 20 uA
 xrca cmsa cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm, pair gm/ID 15 down to 8
 xrcb cmra cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm
-xm18 cmds cms cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15, L 1, 10 uA
-xm19 cmdr cmr cmra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 15, L 1, 10 uA
-xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
-xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
-xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.35, 10 uA
-xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 11, L 1, 10 uA
+xm18 cmds cms cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
+xm19 cmdr cmr cmra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
+xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
+xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
+xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
+xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
 
 * wire estimates
 cw1 gp vss 10f

@@ -223,7 +223,9 @@ def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths
     text = result.stdout + result.stderr
     (work / "sweep.log").write_text(text)
     if result.returncode != 0:
-        raise SweepError(f"ngspice exited with {result.returncode}; see {work / 'sweep.log'}")
+        first = (problems(text) or ["no error line"])[0]
+        raise SweepError(f"ngspice exited with {result.returncode} ({first}); "
+                         f"see {work / 'sweep.log'}")
     temperature, rows = check_log(text, work, len(vds) * len(vsb), len(vgs))
 
     # raw[device][geometry index][parameter] -> array over (vsb, vds, vgs)

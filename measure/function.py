@@ -1,6 +1,9 @@
 """Gain error and supply current from the function bench's running transient."""
 
+import os
 import sys
+
+import numpy as np
 
 from measure.waves import WaveError, figure, period_mean, read, run_dir
 
@@ -39,8 +42,23 @@ def supply_current(data):
     return -period_mean(data["time"], data["i(vdd)"], LEVELS["zero"], PERIOD, COUNT)
 
 
+def folding(data, supply):
+    """Least source-drain voltage of the folding sources and the folding nodes' swing at the zero level."""
+    start = LEVELS["zero"]
+    stop = start + COUNT * PERIOD
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(window) < 4:
+        raise WaveError("too few points in the zero-level window")
+    nodes = [data[f"v(xdut.xcore.xota.fold{side})"][window] for side in "ab"]
+    least = min(supply - float(np.max(node)) for node in nodes)
+    swing = max(float(np.max(node) - np.min(node)) for node in nodes)
+    return least, swing
+
+
 def main():
-    data = read(run_dir() / "function.txt", ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "i(vdd)"])
+    names = ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "i(vdd)",
+             "v(xdut.xcore.xota.folda)", "v(xdut.xcore.xota.foldb)"]
+    data = read(run_dir() / "function.txt", names)
     result = levels(data)
     measured = gain(result)
     figure("gain_error_pct", gain_error_pct(measured))
@@ -48,6 +66,16 @@ def main():
     figure("idd_ma", supply_current(data) * 1e3)
     out_zero, in_zero = result["zero"]
     figure("output_offset_mv", (out_zero - GAIN * in_zero) * 1e3)
+    least, swing = folding(data, supply_voltage())
+    figure("fold_vsd_min_v", least)
+    figure("fold_swing_mv", swing * 1e3)
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise WaveError("SIGNOFF_VDD is not set")
+    return float(value)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@ is the same circuit text and differs only in .temp, .param and source values, so
 draw (which follows the order of instances) is the same in the trim and the final runs.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -55,9 +56,10 @@ CIRCUIT = """
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* shunt shorted at the common mode, then the 100 ohm lines
+* shunt shorted at the common mode, a known offset in series, then the 100 ohm lines
 vcm cm 0 {vcm}
-rlinep cm inp 100
+vinject cm injected dc {inject}
+rlinep injected inp 100
 rlinen cm inn 100
 
 * 10 MHz clock through 200 ohm, 1 ns edges
@@ -128,13 +130,14 @@ def top_cells(path=ROOT / "cells" / "thumbtrim.spice"):
     return "\n".join(lines)
 
 
-def code_params(code, duty=0.5):
+def code_params(code, duty=0.5, inject=0.0):
     bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(BITS))
-    return f".param {bits} high={duty * PERIOD - 1e-9:.6g}"
+    return f".param {bits} high={duty * PERIOD - 1e-9:.6g} inject={inject:.6g}"
 
 
 class Sample:
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, inject=0.0):
+        self.inject = inject
         self.header = header.read_text()
         self.netlist = netlist
         self.folder = folder / "trim"
@@ -194,7 +197,7 @@ class Sample:
             steps += [f"alter @vt{bit}[dc] = {condition.vdd:g}", "op",
                       "let out_diff = v(outp) - v(outn)", f"wrdata {name}_bit{bit}.txt out_diff",
                       f"alter @vt{bit}[dc] = 0"]
-        self.simulate(name, condition, code_params(0), "\n".join(steps))
+        self.simulate(name, condition, code_params(0, inject=self.inject), "\n".join(steps))
         zero = self.read_op(f"{name}_code0.txt")
         return tuple((self.read_op(f"{name}_bit{bit}.txt") - zero) / GAIN for bit in range(BITS))
 
@@ -205,7 +208,7 @@ class Sample:
         """Offset at the shunt and ripple after the filter, over whole chopping periods."""
         control = "\n".join(["option interp", "save v(outp) v(outn)",
                              f"tran 0.25n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
-        self.simulate(name, condition, code_params(code, duty), control)
+        self.simulate(name, condition, code_params(code, duty, self.inject), control)
         data = read(self.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
         output = data["v(outp)"] - data["v(outn)"]
         offset = period_mean(data["time"], output, WINDOW_START, PERIOD, COUNT) / GAIN
@@ -236,10 +239,14 @@ def draws_equal(draws):
     return all(value == values[0] for value in values)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m trim.bench", description="trim and final runs of one sample")
+    parser.add_argument("--inject-uv", type=float, default=0.0,
+                        help="known offset in series with the positive input, for the trim test")
+    args = parser.parse_args(argv)
     header, netlist, folder, corner = environment()
     mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header.read_text(), re.M | re.I)
-    sample = Sample(header, netlist, folder)
+    sample = Sample(header, netlist, folder, args.inject_uv * 1e-6)
 
     # trim at the process corner, 1.8 V, 27 C, 0.9 V common mode
     weights = sample.held_weights("trim_held", TRIM_CONDITION)
@@ -260,6 +267,10 @@ def main():
     offset, ripple = sample.running("final", corner, code)
     corner_model = OffsetModel(corner_weights, 0.0, scale)
     untrimmed = offset - scale * (corner_model.dac(code) - corner_model.dac(MIDDLE - 0.5))
+    if args.inject_uv:
+        figure("offset_uv", abs(offset) * 1e6)
+        figure("residual_half_steps", abs(offset) / (0.5 * abs(corner_model.step())))
+        return
     duty_offsets = [sample.running(f"final_duty_{label}", corner, code, 0.5 + sign * DUTY_TOLERANCE)[0]
                     for label, sign in (("high", 1), ("low", -1))]
 

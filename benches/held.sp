@@ -1,0 +1,36 @@
+thumbtrim held offset: input-referred offset from .op with the choppers held in phase 1
+.include cells/thumbtrim.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* shunt at rest
+vcm cm 0 {vcm}
+rlinep cm inp 100
+rlinen cm inn 100
+
+* clock held low
+vclk clks 0 0
+rclk clks clk 200
+
+* trim code 32
+vt5 t5 0 {vdd}
+rt0 trim0 0 1k
+rt1 trim1 0 1k
+rt2 trim2 0 1k
+rt3 trim3 0 1k
+rt4 trim4 0 1k
+rt5 t5 trim5 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 thumbtrim
+cloadp outp 0 3p
+cloadn outn 0 3p
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let out_diff = v(outp) - v(outn)
+wrdata held.txt out_diff
+.endc
+.end

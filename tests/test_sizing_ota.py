@@ -1,0 +1,31 @@
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "sizing"))
+
+import ota as sizing  # noqa: E402
+
+
+def netlist_sizes():
+    sizes = {}
+    for line in (ROOT / "cells" / "ota.spice").read_text().splitlines():
+        match = re.match(r"^(x\S+) .*sky130_fd_pr__[np]fet\S* w=(\S+) l=(\S+) ", line)
+        if match:
+            sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    return sizes
+
+
+def test_netlist_follows_sizing_script():
+    drawn, _ = sizing.widths("typical")
+    netlist = netlist_sizes()
+    assert set(drawn) <= set(netlist)
+    for name, (width, length) in drawn.items():
+        assert netlist[name] == (width, length), name
+
+
+def test_every_transistor_has_junctions():
+    for line in (ROOT / "cells" / "ota.spice").read_text().splitlines():
+        if re.match(r"^x\S+ .*sky130_fd_pr__[np]fet", line):
+            assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
