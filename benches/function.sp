@@ -36,7 +36,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.xota.folda) v(xdut.xcore.xota.foldb)
-tran 0.25n 6.5u
+tran 1n 6.5u
 wrdata function.txt v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.xota.folda) v(xdut.xcore.xota.foldb)
 .endc
 .end

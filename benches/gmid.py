@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 
-from gmid import igs, sweep  # noqa: E402
+from gmid import igs, kit, sweep  # noqa: E402
 from gmid.size import SizingError, describe, size  # noqa: E402
 from gmid.table import Table, TableError  # noqa: E402
 
@@ -44,6 +44,7 @@ def supply(header):
 
 
 def simulate(deck_path):
+    kit.write_spiceinit(deck_path.parent)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr

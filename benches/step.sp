@@ -35,7 +35,7 @@ set wr_singlescale
 set wr_vecnames
 option interp
 save v(outp) v(outn)
-tran 0.25n 4u
+tran 1n 4u
 wrdata step.txt v(outp) v(outn)
 .endc
 .end

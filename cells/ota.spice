@@ -18,6 +18,10 @@ xmb6 nbpcr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13, L 0.25, 10 uA
 xrb1 vdd pbcr vss sky130_fd_pr__res_high_po_0p69 l=116 $ 55 kohm
 
+* sink bias, long so the post-chopper sinks match
+xmb9 nbs pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 6.6, L 3, 10 uA
+xmb8 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
+
 * tail, 60 uA
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12.5, L 1, 60 uA
 
@@ -57,12 +61,14 @@ xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30
 xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 13, L 0.25, 25 uA
 
 * nmos cascodes and sinks, 10 of 26 uA under cmfb
+* the sinks follow the output chopper, so their mismatch is not chopped and sets the
+* untrimmed offset; L 4 keeps it near 0.3 mV at the shunt
 xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
 xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
-xm9 sna ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 12.5, L 1, 16 uA
-xm10 snb ib vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ gm/ID 12.5, L 1, 16 uA
-xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
-xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
+xm9 sna nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
+xm10 snb nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
+xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
+xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
 
 * second stages, 112 uA a side
 xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.5, 112 uA, sets the second pole
@@ -97,7 +103,7 @@ xm19 cmdr cmr cmra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
 xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
 xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
-xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
+xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
 
 * wire estimates
 cw1 gp vss 10f

@@ -12,8 +12,24 @@ RES_FILES = {"typ": "nom", "high": "high", "low": "low"}
 RESCAP_FILES = {"typ": "typical", "high": "high", "low": "low"}
 
 
+# the same start-up settings as the sign-off runs, so binning by finger width (hsa) agrees
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
 class KitError(RuntimeError):
     pass
+
+
+def write_spiceinit(folder):
+    """ngspice reads .spiceinit from its working folder."""
+    path = Path(folder) / ".spiceinit"
+    path.write_text(SPICEINIT)
+    return path
 
 
 def combined_dir():

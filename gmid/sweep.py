@@ -218,6 +218,7 @@ def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths
                               includes=[Path(path).resolve() for path in includes]))
     for stale in work.glob("run_*.raw"):
         stale.unlink()
+    kit.write_spiceinit(work)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
                             capture_output=True, text=True)
     text = result.stdout + result.stderr

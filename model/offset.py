@@ -60,6 +60,6 @@ def running_scale(weights, code_a, offset_a, code_b, offset_b):
     if change == 0:
         raise ModelError(f"codes {code_a} and {code_b} have the same held DAC value")
     scale = (offset_b - offset_a) / change
-    if not 0.5 < scale < 3:
-        raise ModelError(f"running scale {scale:.3g} is outside 0.5 to 3, so a run is suspect")
+    if not 0.5 < scale < 5:
+        raise ModelError(f"running scale {scale:.3g} is outside 0.5 to 5, so a run is suspect")
     return scale

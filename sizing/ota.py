@@ -20,6 +20,7 @@ SIZED = [
      "input pair halves, fT against the chopping clock"),
     ("xmb0", "nfet_01v8", 12.5, 1.0, 10e-6, 0.7, 0.0, 1e6, "nmos reference"),
     ("xmb2", "pfet_01v8", 6.6, 3.0, 10e-6, 1.3, 0.0, 1e6, "pmos reference, low gm/ID for matching"),
+    ("xmb8", "nfet_01v8", 12.5, 4.0, 10e-6, 0.69, 0.0, 1e6, "sink reference, long for matching"),
     ("xm5 xm6", "pfet_01v8", 13.25, 0.25, 25e-6, 0.6, 0.5, GBW, "pmos cascodes, the folding-node pole"),
     ("xmb7", "pfet_01v8", 12.7, 0.25, 10e-6, 1.08, 0.4, 1e6, "pmos cascode bias diode"),
     ("xm7 xm8", "nfet_01v8", 15.5, 0.5, 25e-6, 0.5, 0.26, GBW, "nmos cascodes"),
@@ -31,12 +32,13 @@ SIZED = [
 
 # mirrors of a reference: name, reference, current ratio, note
 MIRRORS = [
-    ("xmb1 xmb6 xm23", "xmb0", 1, "bias mirrors and cmo diode"),
+    ("xmb1 xmb6", "xmb0", 1, "bias mirrors"),
+    ("xm23", "xmb8", 1, "cmo diode"),
     ("xmt", "xmb0", 6, "tail"),
-    ("xm9 xm10", "xmb0", 1.6, "fixed sinks, 16 of 26 uA"),
-    ("xm11 xm12", "xmb0", 1, "cmfb share of the sinks"),
+    ("xm9 xm10", "xmb8", 1.6, "fixed sinks, 16 of 26 uA"),
+    ("xm11 xm12", "xmb8", 1, "cmfb share of the sinks"),
     ("xm17", "xmb0", 2, "cmfb tail"),
-    ("xmb3", "xmb2", 1, "pmos bias mirror"),
+    ("xmb3 xmb9", "xmb2", 1, "pmos bias mirrors"),
     ("xm3 xm4", "xmb2", 6, "folding sources"),
     ("xm15 xm16", "xmb2", 12, "second-stage loads"),
 ]
@@ -61,7 +63,7 @@ def widths(corner="typical"):
     for names, reference, ratio, note in MIRRORS:
         width, length = result[reference]
         for name in names.split():
-            result[name] = (width * ratio, length)
+            result[name] = (round(width * ratio, 3), length)
         lines.append(f"{names}  W={width * ratio:g}u L={length:g}u, {ratio:g} x {reference}  {note}")
     return result, lines
 

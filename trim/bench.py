@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gmid.kit import write_spiceinit
 from measure.waves import WaveError, figure, peak_to_peak, period_mean, read
 from model.offset import BITS, MIDDLE, ModelError, OffsetModel, running_scale
 from trim.search import search
@@ -24,12 +25,13 @@ LEAVES = ("ota", "bias", "trim_dac", "clkgen")
 GAIN = 20.0
 
 PERIOD = 100e-9
-RUN_TIME = 2.5e-6
-WINDOW_START = 1.5e-6
+RUN_TIME = 2.0e-6
+WINDOW_START = 1.0e-6
 COUNT = 10
 DUTY_TOLERANCE = 0.003
 FIRST_SCALE = 1.5
 LEVER = 8
+HELD_LIMIT = 0.2
 
 # devices whose threshold draw is compared between runs
 DRAWS = ("xota.xm1a.msky130_fd_pr__nfet_01v8_lvt", "xota.xm2b.msky130_fd_pr__nfet_01v8_lvt",
@@ -142,6 +144,7 @@ class Sample:
         self.netlist = netlist
         self.folder = folder / "trim"
         self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
         self.top = top_cells()
         self.draws = {}
         self.runs = 0
@@ -183,8 +186,11 @@ class Sample:
         errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
         if errors:
             raise BenchError(f"{log}: {errors[0].strip()}")
-        if "Timestep too small" in text or "gmin stepping failed" in text.lower():
-            raise BenchError(f"{log}: the simulation did not converge")
+        failures = ("timestep too small", "source stepping failed", "transient op", "iteration limit",
+                    "simulation(s) aborted", "no convergence")
+        found = [failure for failure in failures if failure in text.lower()]
+        if found:
+            raise BenchError(f"{log}: the simulation did not converge ({found[0]})")
         draws = read(self.folder / f"{name}_draw.txt", [f"draw{index}" for index in range(len(DRAWS))],
                      min_rows=1)
         self.draws[name] = tuple(float(draws[f"draw{index}"][0]) for index in range(len(DRAWS)))
@@ -199,6 +205,9 @@ class Sample:
                       f"alter @vt{bit}[dc] = 0"]
         self.simulate(name, condition, code_params(0, inject=self.inject), "\n".join(steps))
         zero = self.read_op(f"{name}_code0.txt")
+        if abs(zero) > HELD_LIMIT:
+            raise BenchError(f"{name}: the held output is {zero:.3g} V at code 0, so the macro is not "
+                             f"at its working point")
         return tuple((self.read_op(f"{name}_bit{bit}.txt") - zero) / GAIN for bit in range(BITS))
 
     def read_op(self, file):
@@ -207,7 +216,7 @@ class Sample:
     def running(self, name, condition, code, duty=0.5):
         """Offset at the shunt and ripple after the filter, over whole chopping periods."""
         control = "\n".join(["option interp", "save v(outp) v(outn)",
-                             f"tran 0.25n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
+                             f"tran 1n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
         self.simulate(name, condition, code_params(code, duty, self.inject), control)
         data = read(self.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
         output = data["v(outp)"] - data["v(outn)"]

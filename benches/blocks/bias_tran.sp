@@ -24,6 +24,8 @@ voutp outp 0 {vdd-0.4}
 voutn outn 0 {vdd-0.4}
 xdac vdd 0 dac_ib d0 d1 d2 d3 d4 d5 outp outn trim_dac
 
+* gear, because trapezoidal ringing in the meter currents looks like a 100 us settling tail
+.options method=gear
 .tran 5n {ramp+settle}
 
 .control
@@ -31,8 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) i(vmota) i(vmdac)
+save v(vdd) i(vmota) i(vmdac) i(voutp) i(voutn)
 run
-wrdata bias_tran.txt v(vdd) i(vmota) i(vmdac)
+wrdata bias_tran.txt v(vdd) i(vmota) i(vmdac) i(voutp) i(voutn)
 .endc
 .end
