@@ -23,8 +23,12 @@ sizing: tables
 	$(PYTHON) sizing/trim_dac.py
 	$(PYTHON) sizing/clkgen.py
 
-blocks:
-	for corner in $(CORNERS); do $(PYTHON) benches/blocks/clkgen_measure.py --corner $$corner || exit 1; done
+blocks: tables
+	for corner in $(CORNERS); do \
+		$(PYTHON) benches/blocks/clkgen_measure.py --corner $$corner || exit 1; \
+		$(PYTHON) benches/blocks/bias_measure.py --corner $$corner || exit 1; \
+		$(PYTHON) benches/blocks/trim_dac_measure.py --corner $$corner || exit 1; \
+	done
 
 signoff: tables
 	signoff run $(CONFIG)

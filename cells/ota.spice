@@ -79,8 +79,8 @@ xm16 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58
 * miller compensation with nulling resistors
 xrza outp za vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm
 xrzb outn zb vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm
-xcca za o1a sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF
-xccb zb o1b sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF
+xcca za o1a sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ 1.1 pF
+xccb zb o1b sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ 1.1 pF
 
 * cmfb sense divider, bypassed
 xrsa outp cms vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm

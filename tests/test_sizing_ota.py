@@ -29,3 +29,20 @@ def test_every_transistor_has_junctions():
     for line in (ROOT / "cells" / "ota.spice").read_text().splitlines():
         if re.match(r"^x\S+ .*sky130_fd_pr__[np]fet", line):
             assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
+
+
+def test_pair_judged_against_the_clock():
+    from gmid.size import SizingError, size
+    from gmid.table import load
+
+    names, device, gm_id, length, current, vds, vsb, f_matter, _ = sizing.SIZED[0]
+    assert "xm1a" in names and f_matter == sizing.CHOP
+    table = load(device, "typical")
+    pair = size(table, gm_id=gm_id, L=length, gm=gm_id * current, f_matter=f_matter, vds=vds, vsb=vsb)
+    assert pair.ft >= 10 * sizing.CHOP
+    try:
+        size(table, gm_id=gm_id, L=length, gm=gm_id * current, f_matter=sizing.GBW, vds=vds, vsb=vsb)
+    except SizingError:
+        pass
+    else:
+        raise AssertionError("the pair passed the fT rule against GBW")

@@ -55,6 +55,9 @@ class Condition:
 TRIM_CONDITION = Condition(temp=27.0, vdd=1.8, vcm=0.9)
 
 CIRCUIT = """
+* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
+.option klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 HERE = Path(__file__).resolve().parent
-WORK = ROOT / "build" / "work_bias"
+WORK = ROOT / "build" / "blocks"
 RATIO_DECK = HERE / "bias_ratio.sp"
 TRAN_DECK = HERE / "bias_tran.sp"
 

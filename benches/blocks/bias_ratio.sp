@@ -1,5 +1,5 @@
 * bias block test: dac step against the ota input pair's gm over temperature and supply
-.include ../../build/work_bias/header_typical.spice
+.include header.spice
 .include ../../cells/bias.spice
 .include ../../cells/trim_dac.spice
 

@@ -1,5 +1,5 @@
 * bias block test: start-up from a supply ramp, loaded by the ota diode and the dac
-.include ../../build/work_bias/header_typical.spice
+.include header.spice
 .include ../../cells/bias.spice
 .include ../../cells/trim_dac.spice
 

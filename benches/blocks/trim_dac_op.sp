@@ -1,5 +1,5 @@
 * trim_dac block test: output currents at chosen codes and output voltages, fed by the bias cell
-.include ../../build/work_bias/header_typical.spice
+.include header.spice
 .include ../../cells/bias.spice
 .include ../../cells/trim_dac.spice
 

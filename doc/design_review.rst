@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it (headroom,
+range, stability and start-up at the worst corner, budgets and CPU time). DR1 to DR14 are the
+findings of the first review, SR1 to SR3 the cases of a second review of the plan and the
+specification. Each row gives the failing case, its severity, the fix or the reason for none,
+and the test or run that covers it, with whether that test exists yet. Benches and rows are
+those of signoff/thumbtrim.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A pair's mismatch budgeted with the single-device coefficient. 70 um2 input devices give
+       0.92 mV for the pair and about 1.2 mV with the folding sources, so the worst of 8
+       samples fails the ripple row in up to 30% of seed sets.
+     - serious
+     - Budget with sqrt(2) and the worst of 8 at 2.5 sigma. Each side of the pair is two
+       35 um by 2 um halves (140 um2), the folding sources are 60 um by 3 um, and the
+       post-chopper sinks are L 4.
+     - Exists: bench held, 8 samples, row held_offset_sigma (stretch), which reports the held
+       input-referred sigma (sinks included). The ripple row at fast_hot.
+   * - DR2
+     - A DAC unit from the constant-gm bias alone has a step that grows 28% from 27 to
+       110 C, leaving 145 to 230 uV at fast_hot.
+     - serious
+     - The DAC reference mixes the beta multiplier's PTAT current with a VGS/R current.
+     - Exists outside signoff: benches/blocks/bias_measure.py gives Iu/gm1 within 0.996 to
+       1.029 of its 27 C value at every corner. Exists: the offset row at slow_cold and
+       fast_hot. Not yet: a row on the macro's bit weights at -20 and 110 C, and the crossing
+       ff, 110 C, 1.71 V.
+   * - DR3
+     - The DAC's effect is larger while chopping than held, so a code from held weights
+       over-corrects.
+     - serious
+     - The trim finds the code in running mode. Bit weights come from held operating points,
+       and a second running transient at another code measures the running scale (2.5 at
+       typical, 3.2 at slow_cold).
+     - Exists: bench trim_injected and row trim_injected (a nominal sample with a known
+       500 uV offset must end within 1.1 half steps). The offset row at typical.
+   * - DR4
+     - A model taking the closed-loop pole as GBW/21 is 26% low on bandwidth.
+     - serious
+     - The model builds the loop from the ota's open-loop block run and applies the filter.
+     - Not yet: the model and its bench (pending model, model_bandwidth).
+   * - DR5
+     - The switched gate capacitance lowers the running bandwidth below the held one.
+     - moderate
+     - The settling row is taken running. The running noise gain measured larger than
+       planned, so the Miller capacitors were cut to 1.1 pF.
+     - Exists: bench step at every corner (slow_cold settles in 1.01 us). Not yet: the running
+       1 MHz sine for the datasheet.
+   * - DR6
+     - Break-before-make at the folding chopper drives the folding sources out of saturation
+       at every edge.
+     - moderate
+     - Overlapping phases for the output chopper, non-overlapping for the input chopper.
+     - Exists: benches/blocks/clkgen_measure.py (overlap 1.25 to 1.73 ns over the corners),
+       and bench function prints fold_vsd_min_v and fold_swing_mv at every corner.
+   * - DR7
+     - The common-mode loop crosses near 17 MHz with 20 to 55 degrees of margin.
+     - moderate
+     - The CMFB steers 10 of each sink's 26 uA, the sense resistors are bypassed by MIM
+       capacitors, and the loop has its own budget.
+     - Exists: bench loop, row cmfb_phase_margin (about 69 degrees at 3 to 5 MHz).
+   * - DR8
+     - fT of 10 times GBW caps the input devices near 30 um2.
+     - moderate
+     - Each device's fT is judged against the frequency that matters to it (the pair against
+       the 10 MHz clock).
+     - Exists: tests/test_sizing_ota.py keeps the pair's sizing as a case (fT 124 MHz against
+       10 MHz, rejected against GBW).
+   * - DR9
+     - The R C product spans -28% to +36% at the crossings of passives against transistors.
+     - moderate
+     - Poles, bandwidth and ripple are budgeted over that range.
+     - Not yet: the crossing runs (pending crossings).
+   * - DR10
+     - The runs add to more CPU time than CI allows.
+     - moderate
+     - A CPU budget a bench, CMRR from held operating points, at most five short running
+       transients a trim sample, faults on short benches.
+     - Exists: .ci/run prints the time of each bench and of each signoff run.
+   * - DR11
+     - The untrimmed offset was taken at the trim condition but filed under the corners.
+     - moderate
+     - At each corner it is the final run's offset less the DAC's contribution from the
+       zero-current point 31.5, from held bit weights at that corner.
+     - Exists: bench trim, row offset_untrimmed. Not yet: the check against codes 31 and 32
+       at fast_hot (pending dr11-untrimmed-check).
+   * - DR12
+     - A worst DC gain of 76 dB gives more gain error than the split allowed.
+     - moderate
+     - At least 80 dB of loop gain at +-0.4 V a side.
+     - Exists: bench ac takes the gain error with the outputs at rest and at +-0.4 V a side;
+       bench loop prints loop_gain_dm_db (80 dB at typical).
+   * - DR13
+     - The mismatch draw follows the order of instances, so trim and final decks could differ.
+     - moderate
+     - Every deck of a sample is one text that differs only in .temp, .param and source
+       values. The trim bench names its cells and includes the sign-off netlist first.
+     - Exists: the trim bench reads three devices' threshold draws in every run and fails if
+       they differ. tests/test_trim.py compares the draws of a trim-condition and a corner
+       deck.
+   * - DR14
+     - A bench-local copy of the top wiring could drift from the real one.
+     - low
+     - thumbtrim_open brings both loops out as port pairs, and thumbtrim joins them.
+     - Exists: bench loop instantiates thumbtrim_open.
+   * - SR1
+     - Resistor mismatch at 66 dB of CMRR adds (common mode - vdd/2)/2000 to the trimmed
+       offset. At 1.89 V with a 0.8 V common mode that is 72 uV, 182 uV in all.
+     - serious
+     - Each 20 kohm input resistor is a 4 by 4 array of 20 kohm units.
+     - Exists: bench cmrr, 8 samples (row cmrr, stretch). Not yet: the trimmed offset at both
+       opposite pairings of supply and common mode (pending crossings).
+   * - SR2
+     - A clock duty error turns the chopped offset into DC offset (Vos x (2D - 1)), and no
+       tolerance was set.
+     - serious
+     - The clk pin carries a duty tolerance of +-0.3%. clkgen adds at most 0.06% of its own.
+     - Exists: bench trim repeats the final run at 50.3% and 49.7% duty, row offset_duty.
+   * - SR3
+     - No bench showed that the DAC cancels +-1 mV at the shunt.
+     - serious
+     - The trim bench prints the smaller end of the running DAC range from the bit weights
+       and the measured running scale.
+     - Exists: row dac_range (at least 1000 uV at every corner and sample).
