@@ -1,9 +1,6 @@
 thumbtrim ac: closed-loop gain and bandwidth with the choppers held in phase 1
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 

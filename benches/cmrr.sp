@@ -1,9 +1,6 @@
 thumbtrim cmrr: dc common-mode rejection from .op at 0.8 and 1.0 V, choppers held
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 

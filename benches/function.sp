@@ -1,9 +1,6 @@
 thumbtrim function: shunt stepped -40, 0, +40 mV with the choppers running
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 * supply
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -1,9 +1,6 @@
 thumbtrim loop: differential and common-mode loop gain by Tian's method, choppers held
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 

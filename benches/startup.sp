@@ -1,9 +1,6 @@
 thumbtrim startup: supply ramps of 1 us and 100 us from zero, clock held low
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 .param ramp=1u
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0

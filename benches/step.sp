@@ -1,9 +1,6 @@
 thumbtrim step: 40 mV shunt step, 0.8 V differential output step, choppers running
 .include cells/thumbtrim.spice
 
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 

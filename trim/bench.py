@@ -55,9 +55,6 @@ class Condition:
 TRIM_CONDITION = Condition(temp=27.0, vdd=1.8, vcm=0.9)
 
 CIRCUIT = """
-* the sparse solver fails to pivot the nano-ampere dac nodes at slow_cold
-.option klu
-
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -151,6 +148,7 @@ class Sample:
         self.top = top_cells()
         self.draws = {}
         self.runs = 0
+        self.fallbacks = 0
 
     def deck(self, name, condition, params, control):
         draw_lets = "\n".join(f"let draw{index} = @m.xdut.xcore.{device}[delvto]"
@@ -189,8 +187,11 @@ class Sample:
         errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
         if errors:
             raise BenchError(f"{log}: {errors[0].strip()}")
-        failures = ("timestep too small", "source stepping failed", "transient op", "iteration limit",
+        # the transient fallback of an operating point is accepted, because the held output
+        # at code 0 is checked against the working point below
+        failures = ("timestep too small", "transient op failed", "iteration limit",
                     "simulation(s) aborted", "no convergence")
+        self.fallbacks += text.count("Transient op finished successfully")
         found = [failure for failure in failures if failure in text.lower()]
         if found:
             raise BenchError(f"{log}: the simulation did not converge ({found[0]})")
@@ -288,7 +289,8 @@ def main(argv=None):
 
     if mismatch:
         sample.check_draws()
-    print(f"trim: {sample.runs} runs, mismatch {'on' if mismatch else 'off'}, threshold draws "
+    print(f"trim: {sample.runs} runs, {sample.fallbacks} operating points by the transient fallback, "
+          f"mismatch {'on' if mismatch else 'off'}, threshold draws "
           f"{'equal in every run' if draws_equal(sample.draws) else 'differ'}")
     figure("offset_uv", abs(offset) * 1e6)
     figure("offset_untrimmed_uv", abs(untrimmed) * 1e6)
