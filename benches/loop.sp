@@ -39,6 +39,8 @@ izc 0 cmo dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
+let out_cm = (v(outp) + v(outn)) / 2
+wrdata loop_op.txt out_cm
 
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1

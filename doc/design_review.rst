@@ -6,7 +6,8 @@ range, stability and start-up at the worst corner, budgets and CPU time). DR1 to
 findings of the first review, SR1 to SR3 the cases of a second review of the plan and the
 specification. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
-those of signoff/thumbtrim.toml.
+those of signoff/thumbtrim.toml. Every figure is from a schematic simulation (nothing is
+drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ those of signoff/thumbtrim.toml.
      - serious
      - The DAC reference mixes the beta multiplier's PTAT current with a VGS/R current.
      - Exists outside signoff: benches/blocks/bias_measure.py gives Iu/gm1 within 0.996 to
-       1.029 of its 27 C value at every corner. Exists: the offset row at slow_cold and
+       1.029 of its 27 C value in its runs at the three corners. Exists: the offset row at slow_cold and
        fast_hot. Not yet: a row on the macro's bit weights at -20 and 110 C, and the crossing
        ff, 110 C, 1.71 V.
    * - DR3
@@ -42,7 +43,7 @@ those of signoff/thumbtrim.toml.
      - serious
      - The trim finds the code in running mode. Bit weights come from held operating points,
        and a second running transient at another code measures the running scale (2.5 at
-       typical, 3.2 at slow_cold).
+       typical and 3.2 at slow_cold in the trim bench's logs of the signoff run).
      - Exists: bench trim_injected and row trim_injected (a nominal sample with a known
        500 uV offset must end within 1.1 half steps). The offset row at typical.
    * - DR4
@@ -55,28 +56,28 @@ those of signoff/thumbtrim.toml.
      - moderate
      - The settling row is taken running. The running noise gain measured larger than
        planned, so the Miller capacitors were cut to 1.1 pF.
-     - Exists: bench step at every corner (slow_cold settles in 1.01 us). Not yet: the running
+     - Exists: bench step at every corner (1.01 us at slow_cold in the signoff run). Not yet: the running
        1 MHz sine for the datasheet.
    * - DR6
      - Break-before-make at the folding chopper drives the folding sources out of saturation
        at every edge.
      - moderate
      - Overlapping phases for the output chopper, non-overlapping for the input chopper.
-     - Exists: benches/blocks/clkgen_measure.py (overlap 1.25 to 1.73 ns over the corners),
+     - Exists: benches/blocks/clkgen_measure.py (overlap 1.25 to 1.73 ns in its runs at the three corners),
        and bench function prints fold_vsd_min_v and fold_swing_mv at every corner.
    * - DR7
      - The common-mode loop crosses near 17 MHz with 20 to 55 degrees of margin.
      - moderate
      - The CMFB steers 10 of each sink's 26 uA, the sense resistors are bypassed by MIM
        capacitors, and the loop has its own budget.
-     - Exists: bench loop, row cmfb_phase_margin (about 69 degrees at 3 to 5 MHz).
+     - Exists: bench loop, row cmfb_phase_margin (69 to 70 degrees at 3 to 5 MHz in the signoff run).
    * - DR8
      - fT of 10 times GBW caps the input devices near 30 um2.
      - moderate
      - Each device's fT is judged against the frequency that matters to it (the pair against
        the 10 MHz clock).
-     - Exists: tests/test_sizing_ota.py keeps the pair's sizing as a case (fT 124 MHz against
-       10 MHz, rejected against GBW).
+     - Exists: tests/test_sizing_ota.py keeps the pair's sizing as a case (fT 124 MHz from the typical
+       tables against 10 MHz, rejected against GBW).
    * - DR9
      - The R C product spans -28% to +36% at the crossings of passives against transistors.
      - moderate
@@ -100,7 +101,9 @@ those of signoff/thumbtrim.toml.
      - moderate
      - At least 80 dB of loop gain at +-0.4 V a side.
      - Exists: bench ac takes the gain error with the outputs at rest and at +-0.4 V a side;
-       bench loop prints loop_gain_dm_db (80 dB at typical).
+       bench loop prints loop_gain_dm_db at rest (80 dB at typical but 75.5 dB at
+       fast_hot in the signoff run, so the fix's 80 dB is missed there and is listed in
+       signoff/pending). The loop gain at +-0.4 V a side is not printed yet.
    * - DR13
      - The mismatch draw follows the order of instances, so trim and final decks could differ.
      - moderate
@@ -125,7 +128,8 @@ those of signoff/thumbtrim.toml.
      - A clock duty error turns the chopped offset into DC offset (Vos x (2D - 1)), and no
        tolerance was set.
      - serious
-     - The clk pin carries a duty tolerance of +-0.3%. clkgen adds at most 0.06% of its own.
+     - The clk pin carries a duty tolerance of +-0.3%. clkgen adds at most 0.06% of its own (clkgen block bench
+       runs).
      - Exists: bench trim repeats the final run at 50.3% and 49.7% duty, row offset_duty.
    * - SR3
      - No bench showed that the DAC cancels +-1 mV at the shunt.

@@ -1,23 +1,26 @@
 Design failures
 ===============
 
-Each note gives what was seen, its cause and the fix. Figures are from schematic runs with
-the kit's SKY130 models unless a note says otherwise.
+Each note gives what was seen, its cause and the fix. Every figure is from a schematic
+simulation with the kit's SKY130 models (no layout is extracted yet), and each note names the
+run that gave it.
 
 Output common mode stuck at 1.07 V
 ----------------------------------
 
-In the first ota operating point the outputs sat at 1.07 V against a 0.9 V reference, with
-the CMFB pair unbalanced by 160 mV. The fixed sinks were sized for 20 uA of the 25 uA that the
+In the first operating point of the ota alone (a closed-loop deck with an ideal 10 uA bias
+current and the phases held, typical) the outputs sat at 1.07 V against a 0.9 V reference,
+with the CMFB pair unbalanced by 160 mV. The fixed sinks were sized for 20 uA of the 25 uA that the
 cascodes carry, so the CMFB share had to fall to 4 uA, and the cmo mirror, drawn at L 0.15,
 doubled its current through the unequal source-drain voltages of diode and mirror. The fixed
 sinks were cut to 16 uA and the CMFB loads and mirror went to L 0.35, where their VSG (about
-1.0 V) matches the mirror's VSD. The output common mode is now 0.91 V at typical.
+1.0 V) matches the mirror's VSD. The same deck then gave 0.91 V.
 
 PMOS threshold near 1 V at long channels
 ----------------------------------------
 
-pfet_01v8 has |Vth| of 0.69 V at L 0.15 but about 1.0 V from L 0.5 up, so the first PMOS
+pfet_01v8 has |Vth| of 0.69 V at L 0.15 but about 1.0 V from L 0.5 up (operating points
+of single devices at 10 uA, typical), so the first PMOS
 cascodes (L 0.5, VSG 1.2 V) left the folding sources 0.34 V of VSD against a VDSAT of 0.25 V,
 and a PMOS-input CMFB amplifier had no headroom at all. The PMOS cascodes and their bias diode
 went to L 0.25, the cascode bias resistor to 55 kohm, and the CMFB amplifier uses an
@@ -27,21 +30,21 @@ fold_vsd_min_v at typical).
 Untrimmed offset of 2.7 mV in one sample
 ----------------------------------------
 
-The first trim run with the transistor DAC found code 0, at the end of the range, for an
-untrimmed offset of 2.7 mV (typical, seed 1). The NMOS sinks follow the output chopper, so
+The first trim run with the transistor DAC (the trim bench run alone with a typical header
+and mismatch seed 1) found code 0, at the end of the range, for an untrimmed offset of 2.7 mV. The NMOS sinks follow the output chopper, so
 their mismatch is not chopped and is raised by the running noise gain. At W 6.4, L 1 they
 gave about 1 mV at the ota input before that gain. The sinks and their reference went to L 4
-(22.4 um and 14 um wide), and the same sample now needs code 30 for 184 uV.
+(22.4 um and 14 um wide), and the same run of the same sample now needs code 30 for 184 uV.
 
 Running noise gain 2.5 to 3.2 times the held one
 ------------------------------------------------
 
-The trim bench measures the DAC's running effect at 2.5 times its held effect at typical and
-3.2 times at slow_cold, against the 1.5 that the switched gate capacitance was expected to
-give. The closed loop slows by the same ratio, and the step bench settled in 1.44 us at
-slow_cold against 1.2 us. The Miller capacitors went from 1.7 pF to 1.1 pF, which raised the
-held crossover from 2.2 to 3.2 MHz at typical with 77 degrees of margin, and slow_cold now
-settles in 1.01 us. The cause of the larger switched-capacitance effect is not yet known.
+The trim bench's logs in the first full signoff run give the DAC's running effect at 2.5
+times its held effect at typical and 3.2 times at slow_cold, against the 1.5 that the switched
+gate capacitance was expected to give. The closed loop slows by the same ratio, and the step
+bench settled in 1.44 us at slow_cold against 1.2 us in that run. The Miller capacitors went
+from 1.7 pF to 1.1 pF. The loop bench then gave a held crossover of 3.2 MHz at typical (2.2 MHz
+before) with 77 degrees of margin, and the step bench 1.01 us at slow_cold. The cause of the larger switched-capacitance effect is not yet known.
 
 Regenerative inner common-mode loop
 -----------------------------------
@@ -52,8 +55,10 @@ feedback resistors (1/21), the pair's source follows, the tail current moves wit
 and the change reaches the first-stage outputs, whose second stage inverts it once more. That
 loop is positive with a gain well above one, so the opened circuit has one right-half-plane
 pole, and the return ratio's Nyquist curve circles -1 once anticlockwise, which is the stable
-case. The margin is read at the unity crossing as usual (69 degrees at typical). The loop
-measurement accepts a start at 0 or -180 degrees and prints that phase.
+case. The margin is read at the unity crossing as usual (70 degrees at typical, loop bench).
+The measurement expects 0 degrees at the start of the differential loop and -180 degrees at
+the start of the common-mode loop, and it also requires the operating point's output common
+mode within 0.1 V of vdd/2, which a CMFB of the wrong sign would miss.
 
 Trim bench stopped on a converged operating point
 -------------------------------------------------
@@ -70,21 +75,50 @@ In the first clkgen the long-channel stages of each delay line set the non-overl
 their PMOS pull-up, and the gap spread 1.7 times between fast_hot and slow_cold, leaving only
 about 7% of the 1 to 2 ns window. The line was reordered (short, long, short, long) so that the
 gap is set by NMOS pull-downs, which spread 1.39 times, and L 2.6 leaves about 0.25 ns at each
-end (1.25 ns fast_hot, 1.73 ns slow_cold).
+end (1.25 ns fast_hot, 1.73 ns slow_cold, benches/blocks/clkgen_measure.py at each corner).
 
 Clock duty moving with temperature
 ----------------------------------
 
 The clk receiver's threshold rose by about 3.5% of vdd from -20 to 110 C, which the 1 ns
-input edges turned into a duty error of up to -0.10% at slow and hot. Narrowing the receiver
-PMOS to 0.75 um centred that shift, and the block's own duty error is now within 0.057% over
-the corners and crossings run.
+input edges turned into a duty error of up to -0.10% at slow and hot (a DC sweep of the
+receiver, then the clkgen block bench at ss, 110 C). Narrowing the receiver PMOS to 0.75 um
+centred that shift, and the block bench now gives a duty error within 0.057% over the three
+corners and the four crossings it was run at.
 
 CTAT branch in triode at slow_cold
 ----------------------------------
 
 In the first bias the VGS/R (CTAT) follower sat in series with a plain PMOS diode, which at
-slow_cold and 1.71 V needs 1.1 to 1.2 V, leaving the follower 2 to 30 mV. The CTAT current
+slow_cold and 1.71 V needs 1.1 to 1.2 V, leaving the follower 2 to 30 mV (the bias block
+bench, benches/blocks/bias_measure.py). The CTAT current
 then moved 6% between 1.71 and 1.8 V. The diode's gate is now driven by an NMOS follower from
 its own drain, which gives the CTAT follower at least 0.3 V at 1.71 V, and the supply term of
 the DAC step ratio fell below 1%.
+
+Narrow PMOS mirror off by a factor of 2.1
+-----------------------------------------
+
+The first DAC reference took its currents through 0.5 um PMOS devices mirrored from 10 um
+diodes. In the bias block bench such a mirror carried 2.1 times its share, and the ratio moved
+12% over temperature, so the DAC step drifted. Every PMOS finger in the DAC reference path is
+now 1 um wide, and the same bench gives the DAC step against gm1 within 0.996 to 1.029 of its
+27 C value at each corner.
+
+Slow settling tail from trapezoidal integration
+-----------------------------------------------
+
+The first start-up runs of the bias block bench showed meter currents creeping for over
+100 us on constant node voltages. The tail came from the trapezoidal integration, not the
+circuit. The bias transient deck uses method=gear, and the bias settles in 3 to 5 us after a
+1 us ramp.
+
+gm/ID table without a finger-width axis
+---------------------------------------
+
+ID/W of the kit's devices changes by 10% or more between 5 and 10 um fingers, so a table swept
+at one width put the gmid bench's 6 um stage about 10% off in fu. Finger width (0.42 to 20 um)
+is now a table axis, and the gmid bench gives fu within 0.1 to 0.7% of ngspice at the three
+corners (signoff run). A related trap: without ngbehavior=hsa a multi-finger device picks its
+model bin by total width, so every project ngspice run writes the same start-up file as
+signoff.

@@ -1,10 +1,8 @@
 """Held closed-loop gain error and -3 dB bandwidth from the ac bench."""
 
-import sys
-
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import WaveError, figure, read, run, run_dir
 
 GAIN = 20.0
 BIASES = ("rest", "high", "low")
@@ -52,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

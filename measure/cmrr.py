@@ -1,9 +1,8 @@
 """DC common-mode rejection from .op at shunt common modes of 0.8 and 1.0 V, choppers held."""
 
 import math
-import sys
 
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import WaveError, figure, read, run, run_dir
 
 GAIN = 20.0
 LOW, HIGH = 0.8, 1.0
@@ -24,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,11 +1,10 @@
 """Gain error and supply current from the function bench's running transient."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure.waves import WaveError, figure, period_mean, read, run_dir
+from measure.waves import WaveError, figure, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
 GAIN = 20.0
@@ -79,8 +78,4 @@ def supply_voltage():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,8 +1,6 @@
 """Input-referred offset with the choppers held, from one operating point."""
 
-import sys
-
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import figure, read, run, run_dir
 
 GAIN = 20.0
 
@@ -13,8 +11,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -7,11 +7,15 @@ and T = (Tv Ti - 1)/(Tv + Ti + 2) (Tian et al., Striving for small-signal stabil
 IEEE Circuits and Devices Magazine, 2001).
 """
 
-import sys
+
+import os
 
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import WaveError, figure, read, run, run_dir
+
+# a wrong-sign cmfb drives the outputs toward a rail
+CM_BAND = 0.1
 
 
 def complex_column(data, name):
@@ -27,11 +31,13 @@ def loop_gain(voltage_x, voltage_y, current_y, injected=1.0):
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
-def phase_margin(frequency, gain):
+def phase_margin(frequency, gain, inverted_start=False):
     """Margin at the first unity crossing of |T|, with the phase unwrapped from the lowest frequency.
 
-    A return ratio that starts at -180 degrees is accepted: the common-mode break also opens a
-    regenerative inner loop, and its Nyquist curve then circles -1 once anticlockwise.
+    T must start near 0 degrees, or near -180 with inverted_start. The common-mode break also
+    opens a regenerative inner loop (feedback resistors, pair tail, second stage), so its
+    return ratio starts at -180 and its Nyquist curve circles -1 once anticlockwise, which is
+    the stable case for one right-half-plane pole of the opened circuit.
     """
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
@@ -41,8 +47,11 @@ def phase_margin(frequency, gain):
         raise WaveError(f"|T| stays above 1 up to {frequency[-1]:g} Hz")
     k = below[0]
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if phase[0] > 45 or phase[0] < -225 or -135 < phase[0] < -45:
-        raise WaveError(f"T has {phase[0]:.0f} degrees at {frequency[0]:g} Hz, neither 0 nor -180")
+    if phase[0] > 90:
+        phase -= 360
+    expected = -180 if inverted_start else 0
+    if abs(phase[0] - expected) > 45:
+        raise WaveError(f"T has {phase[0]:.0f} degrees at {frequency[0]:g} Hz, {expected} expected")
     logs = np.log10(magnitude[[k - 1, k]])
     fraction = logs[0] / (logs[0] - logs[1])
     crossing = 10 ** (np.log10(frequency[k - 1]) + fraction * np.log10(frequency[k] / frequency[k - 1]))
@@ -77,6 +86,17 @@ def check_same_frequencies(first, second):
         raise WaveError("the voltage and current runs have different frequencies")
 
 
+def check_common_mode(folder, band=CM_BAND):
+    """The operating point's output common mode at vdd/2, which a CMFB of the wrong sign misses."""
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not supply:
+        raise WaveError("SIGNOFF_VDD is not set")
+    common_mode = read(folder / "loop_op.txt", ["out_cm"], min_rows=1)["out_cm"][0]
+    if abs(common_mode - float(supply) / 2) > band:
+        raise WaveError(f"output common mode {common_mode:.3f} V is not within {band:g} V of vdd/2")
+    return common_mode
+
+
 def main():
     folder = run_dir()
     frequency, gain = differential(folder)
@@ -84,8 +104,9 @@ def main():
     figure("pm_dm_deg", margin)
     figure("fc_dm_mhz", crossing / 1e6)
     figure("loop_gain_dm_db", 20 * np.log10(abs(gain[0])))
+    check_common_mode(folder)
     frequency, gain = common_mode(folder)
-    margin, crossing = phase_margin(frequency, gain)
+    margin, crossing = phase_margin(frequency, gain, inverted_start=True)
     figure("pm_cm_deg", margin)
     figure("fc_cm_mhz", crossing / 1e6)
     figure("loop_gain_cm_db", 20 * np.log10(abs(gain[0])))
@@ -93,8 +114,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

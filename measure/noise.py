@@ -1,10 +1,8 @@
 """Input-referred noise at the chopping frequency, choppers held (an estimate from .noise)."""
 
-import sys
-
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import WaveError, figure, read, run, run_dir
 
 CHOP = 10e6
 
@@ -24,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

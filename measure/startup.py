@@ -1,10 +1,8 @@
 """Start-up time after supply ramps of 1 us and 100 us, clock held low."""
 
-import sys
-
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run_dir
+from measure.waves import WaveError, figure, read, run, run_dir
 
 RAMPS = {"fast": 1e-6, "slow": 100e-6}
 # settled: output common mode within 10 mV and supply current within 2% of their final values
@@ -54,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

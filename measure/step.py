@@ -1,10 +1,8 @@
 """Settling of the 0.8 V differential output step, choppers running."""
 
-import sys
-
 import numpy as np
 
-from measure.waves import WaveError, figure, period_mean, read, run_dir
+from measure.waves import WaveError, figure, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
 STEP_AT = 1.5e-6
@@ -46,8 +44,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except WaveError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

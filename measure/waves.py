@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -78,3 +79,12 @@ def figure(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not finite")
     print(f"{name}={value:.6g}")
+
+
+def run(main):
+    """A post script's entry: a WaveError becomes a message and exit status 1."""
+    try:
+        main()
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

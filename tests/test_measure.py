@@ -153,12 +153,29 @@ def test_phase_margin_two_pole():
     assert 1.5e6 < crossing < 2.5e6
 
 
-def test_phase_margin_inverted_start_is_accepted():
+def test_phase_margin_start_must_match():
     frequency = np.logspace(0, 10, 401)
     s = 2j * np.pi * frequency
-    gain = -1e2 * (1 - s / (2 * np.pi * 1e3)) / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 1e9)))
-    margin, _ = loop.phase_margin(frequency, -gain)
-    assert margin > 0
+    gain = 1e2 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e9)))
+    margin, _ = loop.phase_margin(frequency, gain)
+    assert margin == pytest.approx(two_pole_margin(1e3, 1e9, 1e2), abs=0.3)
+    with pytest.raises(WaveError):
+        loop.phase_margin(frequency, gain, inverted_start=True)
+    inverted, _ = loop.phase_margin(frequency, -gain, inverted_start=True)
+    assert inverted == pytest.approx(margin - 180, abs=0.3)
+    with pytest.raises(WaveError):
+        loop.phase_margin(frequency, -gain)
+
+
+@pytest.mark.parametrize("common_mode, passes", [(0.90, True), (0.95, True), (1.05, False), (0.30, False)])
+def test_loop_common_mode_check(tmp_path, monkeypatch, common_mode, passes):
+    write(tmp_path / "loop_op.txt", ["vdd", "out_cm"], [[1.8, common_mode]])
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if passes:
+        assert loop.check_common_mode(tmp_path) == pytest.approx(common_mode)
+    else:
+        with pytest.raises(WaveError):
+            loop.check_common_mode(tmp_path)
 
 
 def test_phase_margin_no_crossover():

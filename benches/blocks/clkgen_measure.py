@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,6 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import blockdeck  # noqa: E402
 
 DECK = ROOT / "benches" / "blocks" / "clkgen_tran.sp"
 WORK = ROOT / "build" / "clkgen"
@@ -41,8 +43,7 @@ MIN_WINDOW = 10e-9
 MIN_PERIODS = 3
 
 
-class MeasureError(RuntimeError):
-    pass
+MeasureError = blockdeck.MeasureError
 
 
 # waveform file
@@ -299,55 +300,16 @@ def spice_number(text):
 
 
 def prepare(deck, header, work, params):
-    deck = Path(deck).resolve()
-    text = deck.read_text().splitlines()
-    if len(text) < 2 or not text[0].startswith("*"):
-        raise MeasureError(f"{deck}: no title line")
-    if not re.match(r"\.include\s+\S*header\S*\.spice\s*$", text[1]):
-        raise MeasureError(f"{deck}: second line must include the header, found {text[1]!r}")
-    out = [text[0], f".include {Path(header).resolve()}"]
-    wrdata = stop = None
-    pending = dict(params)
-    for line in text[2:]:
-        match = re.match(r"(\.include\s+)(\S+)\s*$", line)
-        if match and not Path(match.group(2)).is_absolute():
-            line = match.group(1) + str((deck.parent / match.group(2)).resolve())
-        match = re.match(r"\.param\s+(.*)$", line)
-        if match and pending:
-            pairs = re.findall(r"(\w+)=(\S+)", match.group(1))
-            pairs = [(key, pending.pop(key, value)) for key, value in pairs]
-            line = ".param " + " ".join(f"{key}={value}" for key, value in pairs)
-        match = re.match(r"\s*wrdata\s+(\S+)", line)
-        if match:
-            wrdata = match.group(1)
-        match = re.match(r"\s*tran\s+(\S+)\s+(\S+)", line)
-        if match:
-            stop = spice_number(match.group(2))
-        out.append(line)
-    if pending:
-        raise MeasureError(f"{deck}: no .param line sets {', '.join(sorted(pending))}")
+    """The block deck at a corner, with its waveform file and the end of its transient."""
+    target = blockdeck.prepare(deck, header, work, params)
+    text = target.read_text()
+    wrdata = re.search(r"^\s*wrdata\s+(\S+)", text, re.M)
+    tran = re.search(r"^\s*tran\s+(\S+)\s+(\S+)", text, re.M)
     if wrdata is None:
         raise MeasureError(f"{deck}: no wrdata line")
-    if stop is None:
+    if tran is None:
         raise MeasureError(f"{deck}: no tran line")
-    work.mkdir(parents=True, exist_ok=True)
-    target = work / deck.name
-    target.write_text("\n".join(out) + "\n")
-    return target, work / wrdata, stop
-
-
-def simulate(deck, work):
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
-    for line in text.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) or "failed" in line.lower():
-            raise MeasureError(f"ngspice reported {line.strip()!r}, see {log}")
-    return log
+    return target, work / wrdata.group(1), spice_number(tran.group(2))
 
 
 def write_header(corner, work, temp=None, vdd=None):
@@ -376,7 +338,7 @@ def measure(corner, deck=DECK, work=WORK, params=(), temp=None, vdd=None):
     target, waveform, stop = prepare(deck, header, run_dir, dict(params))
     if waveform.exists():
         waveform.unlink()
-    simulate(target, run_dir)
+    blockdeck.simulate(target)
     return analyse(read_wrdata(waveform, stop=stop))
 
 

@@ -32,10 +32,10 @@ sizing/trim_dac.py and sizing/clkgen.py.
 
 ## Results
 
-Figures are from `signoff run signoff/thumbtrim.toml` on the schematics (every block as
-transistors with junction areas and estimated wire loads, kit models, no layout yet), read
-from build/signoff/thumbtrim/spec/values.csv of the run that accompanies this table. A range
-is the spread over the corners, or over 8 mismatch samples at each corner.
+Figures are from `signoff run signoff/thumbtrim.toml`, as .ci/run runs it, on the schematics
+(every block as transistors with junction areas and estimated wire loads, kit models, no layout
+extracted yet), read from build/signoff/thumbtrim/spec/values.csv. A worst figure is over the
+8 mismatch samples at that corner.
 
 | Row | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -62,8 +62,9 @@ is the spread over the corners, or over 8 mismatch samples at each corner.
 That run ended SIGNOFF OPEN. The model row (model_bandwidth) has no bench yet, the stretch
 rows noise, CMRR and held offset are missed, and the ota is not drawn, so no figure above comes
 from an extracted layout. signoff/pending lists these and every part not built yet, and CI
-prints it. The sum of the benches' run times was about 50 minutes on 8 shared cores, of which
-the trim bench took 42 (24 samples, five running transients each).
+prints it. That run took 46 CPU minutes (user and system time of signoff and its children),
+of which the trim bench took about 38 (24 samples, five running transients each), estimated
+from the spans of its runs.
 
 ## Pins
 
@@ -87,6 +88,10 @@ demodulation. A divide-by-two flip-flop meets it. The trim bench repeats its fin
 | bias | beta multiplier on res_high_po with start-up, PTAT and VGS/R mix for the DAC reference | 39 uA |
 | trim_dac | 63 unit sinks in binary groups, differential steering | 1.3 uA |
 | clkgen | non-overlapping phases for the input chopper, overlapping phases for the output chopper | 14 uA at 10 MHz |
+
+The bias, trim_dac and clkgen currents are from their block benches at typical
+(benches/blocks/, schematic). The ota's is the function bench's supply current at typical
+(0.46 mA) less those three.
 | thumbtrim_open | the blocks, input arrays, feedback strings, Cf and the ripple filter, with both loops brought out | |
 | thumbtrim | thumbtrim_open with each loop joined | |
 
