@@ -1,6 +1,7 @@
 """SKY130 model headers for standalone ngspice runs at the locked corners."""
 
 import os
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -30,6 +31,19 @@ def write_spiceinit(folder):
     path = Path(folder) / ".spiceinit"
     path.write_text(SPICEINIT)
     return path
+
+
+def run_ngspice(deck):
+    """One batch run in the deck's folder with the sign-off start-up file; returns the log text."""
+    deck = Path(deck)
+    write_spiceinit(deck.parent)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise KitError(f"ngspice exited with {result.returncode}, see {log}")
+    return log.read_text()
 
 
 def combined_dir():

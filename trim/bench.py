@@ -8,14 +8,13 @@ draw (which follows the order of instances) is the same in the trim and the fina
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gmid.kit import write_spiceinit
+from gmid.kit import KitError, run_ngspice
 from measure.waves import WaveError, figure, peak_to_peak, period_mean, read
 from model.offset import BITS, MIDDLE, ModelError, OffsetModel, running_scale
 from trim.search import search
@@ -144,7 +143,6 @@ class Sample:
         self.netlist = netlist
         self.folder = folder / "trim"
         self.folder.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(self.folder)
         self.top = top_cells()
         self.draws = {}
         self.runs = 0
@@ -177,13 +175,11 @@ class Sample:
 
     def simulate(self, name, condition, params, control):
         path = self.deck(name, condition, params, control)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT)
-        text = log.read_text()
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode} on {path}")
+        log = path.with_suffix(".log")
+        try:
+            text = run_ngspice(path)
+        except KitError as error:
+            raise BenchError(str(error)) from None
         errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
         if errors:
             raise BenchError(f"{log}: {errors[0].strip()}")

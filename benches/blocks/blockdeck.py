@@ -1,7 +1,6 @@
 """Block decks: a copy of a deck at a corner, and one ngspice run of it."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -39,7 +38,6 @@ def prepare(deck, header, work, params=None, name=None):
     if pending:
         raise MeasureError(f"{deck}: no .param line sets {', '.join(sorted(pending))}")
     work.mkdir(parents=True, exist_ok=True)
-    kit.write_spiceinit(work)
     target = work / (name or deck.name)
     target.write_text("\n".join(lines) + "\n")
     return target
@@ -47,14 +45,11 @@ def prepare(deck, header, work, params=None, name=None):
 
 def simulate(deck):
     """Runs the deck in its own folder and returns the log; any error or failure line raises."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log}")
+    try:
+        text = kit.run_ngspice(deck)
+    except kit.KitError as error:
+        raise MeasureError(str(error)) from None
     for line in text.splitlines():
         if ERRORS.search(line):
-            raise MeasureError(f"ngspice reported {line.strip()!r}, see {log}")
+            raise MeasureError(f"ngspice reported {line.strip()!r}, see {Path(deck).with_suffix('.log')}")
     return text
