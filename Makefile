@@ -1,8 +1,8 @@
 PYTHON ?= python3
-CORNERS := typical slow_cold fast_hot
+CORNERS := typical slow_cold slow_cold_high_cm fast_hot
 CONFIG := signoff/thumbtrim.toml
 
-.PHONY: all tables test sim sizing blocks signoff clean
+.PHONY: all tables test sim sizing blocks signoff yield crossings clean
 
 all: tables test sim
 
@@ -32,6 +32,22 @@ blocks: tables
 
 signoff: tables
 	signoff run $(CONFIG)
+
+# trim yield outside CI: 24 samples at the corners farthest from the trim condition
+YIELD_CORNERS := slow_cold slow_cold_high_cm fast_hot
+yield:
+	mkdir -p build/yield
+	for corner in $(YIELD_CORNERS); do \
+		signoff sim $(CONFIG) trim --corner $$corner --samples 24 --out build/yield/$$corner \
+			> build/yield/$$corner.log 2>&1; \
+		echo "$$corner: signoff sim exit status $$?"; \
+	done
+	$(PYTHON) -m records.write doc/yield.rst --title "Trim yield" \
+		--command "signoff sim $(CONFIG) trim --corner CORNER --samples 24 --out build/yield/CORNER" \
+		$(foreach corner,$(YIELD_CORNERS),$(corner)=build/yield/$(corner))
+
+crossings:
+	$(PYTHON) -m records.crossings
 
 clean:
 	rm -rf build

@@ -4,10 +4,12 @@ thumbtrim loop: differential and common-mode loop gain by Tian's method, chopper
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* shunt at rest
+* shunt at rest, then at +-20 mV for +-0.4 V a side
 vcm cm 0 {vcm}
-rlinep cm inp 100
-rlinen cm inn 100
+vshp shp cm dc 0
+vshn cm shn dc 0
+rlinep shp inp 100
+rlinen shn inn 100
 
 * clock held low
 vclk clks 0 0
@@ -82,5 +84,67 @@ ac dec 30 1 1g
 let i_re = real(i(vzc))
 let i_im = imag(i(vzc))
 wrdata loop_cm_current.txt i_re i_im
+alter @izc[acmag] = 0
+
+* differential loop gain at low frequency with the outputs at +0.4 and -0.4 V a side
+alter @vshp[dc] = 0.02
+alter @vshn[dc] = 0.02
+op
+let out_diff = v(outp) - v(outn)
+wrdata loop_swing_high_op.txt out_diff
+alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+ac dec 10 1 10
+let vxp_re = real(v(oap))
+let vxp_im = imag(v(oap))
+let vxn_re = real(v(oan))
+let vxn_im = imag(v(oan))
+let vyp_re = real(v(lap))
+let vyp_im = imag(v(lap))
+let vyn_re = real(v(lan))
+let vyn_im = imag(v(lan))
+wrdata loop_swing_high_voltage.txt vxp_re vxp_im vxn_re vxn_im vyp_re vyp_im vyn_re vyn_im
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+ac dec 10 1 10
+let ip_re = real(i(vzp))
+let ip_im = imag(i(vzp))
+let in_re = real(i(vzn))
+let in_im = imag(i(vzn))
+wrdata loop_swing_high_current.txt ip_re ip_im in_re in_im
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+alter @vshp[dc] = -0.02
+alter @vshn[dc] = -0.02
+op
+let out_diff = v(outp) - v(outn)
+wrdata loop_swing_low_op.txt out_diff
+alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+ac dec 10 1 10
+let vxp_re = real(v(oap))
+let vxp_im = imag(v(oap))
+let vxn_re = real(v(oan))
+let vxn_im = imag(v(oan))
+let vyp_re = real(v(lap))
+let vyp_im = imag(v(lap))
+let vyn_re = real(v(lan))
+let vyn_im = imag(v(lan))
+wrdata loop_swing_low_voltage.txt vxp_re vxp_im vxn_re vxn_im vyp_re vyp_im vyn_re vyn_im
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+ac dec 10 1 10
+let ip_re = real(i(vzp))
+let ip_im = imag(i(vzp))
+let in_re = real(i(vzn))
+let in_im = imag(i(vzn))
+wrdata loop_swing_low_current.txt ip_re ip_im in_re in_im
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
 .endc
 .end

@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "thumbtrim.limits.toml"
+CROSSINGS = ROOT / "records" / "crossings.corners.toml"
 
 RES_FILES = {"typ": "nom", "high": "high", "low": "low"}
 RESCAP_FILES = {"typ": "typical", "high": "high", "low": "low"}
@@ -68,7 +69,10 @@ def corners(limits=LIMITS):
 
 
 def corner(name, limits=LIMITS):
+    """A locked corner, or a crossing from the records' own list when the locked file is the default."""
     table = corners(limits)
+    if name not in table and limits == LIMITS and CROSSINGS.is_file():
+        table.update(corners(CROSSINGS))
     if name not in table:
         raise KitError(f"unknown corner {name!r}; known: {', '.join(sorted(table))}")
     return table[name]

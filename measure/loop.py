@@ -16,6 +16,9 @@ from measure.waves import WaveError, figure, read, run, run_dir
 
 # a wrong-sign cmfb drives the outputs toward a rail
 CM_BAND = 0.1
+# differential output at +-0.4 V a side
+SWING = 0.8
+SWING_TOLERANCE = 0.05
 
 
 def complex_column(data, name):
@@ -59,10 +62,10 @@ def phase_margin(frequency, gain, inverted_start=False):
     return float(margin), float(crossing)
 
 
-def differential(folder):
-    voltage = read(folder / "loop_dm_voltage.txt",
+def differential(folder, stem="loop_dm"):
+    voltage = read(folder / f"{stem}_voltage.txt",
                    ["frequency"] + [f"{n}_{p}" for n in ("vxp", "vxn", "vyp", "vyn") for p in ("re", "im")])
-    current = read(folder / "loop_dm_current.txt",
+    current = read(folder / f"{stem}_current.txt",
                    ["frequency"] + [f"{n}_{p}" for n in ("ip", "in") for p in ("re", "im")])
     check_same_frequencies(voltage, current)
     voltage_x = complex_column(voltage, "vxp") - complex_column(voltage, "vxn")
@@ -97,6 +100,19 @@ def check_common_mode(folder, band=CM_BAND):
     return common_mode
 
 
+def swing_gain(folder):
+    """Least low-frequency differential loop gain with the outputs at +-0.4 V a side, in dB."""
+    gains = []
+    for side, sign in (("high", 1), ("low", -1)):
+        swing = read(folder / f"loop_swing_{side}_op.txt", ["out_diff"], min_rows=1)["out_diff"][0]
+        if abs(swing - sign * SWING) > SWING_TOLERANCE:
+            raise WaveError(f"the {side} swing puts {swing:.3f} V across the outputs, "
+                            f"not {sign * SWING:g} V")
+        _, gain = differential(folder, f"loop_swing_{side}")
+        gains.append(20 * np.log10(abs(gain[0])))
+    return min(gains)
+
+
 def main():
     folder = run_dir()
     frequency, gain = differential(folder)
@@ -104,6 +120,7 @@ def main():
     figure("pm_dm_deg", margin)
     figure("fc_dm_mhz", crossing / 1e6)
     figure("loop_gain_dm_db", 20 * np.log10(abs(gain[0])))
+    figure("loop_gain_dm_swing_db", swing_gain(folder))
     check_common_mode(folder)
     frequency, gain = common_mode(folder)
     margin, crossing = phase_margin(frequency, gain, inverted_start=True)

@@ -259,3 +259,66 @@ def test_folding_headroom_and_swing():
     data["v(xdut.xcore.xota.folda)"], data["v(xdut.xcore.xota.foldb)"] = \
         data["v(xdut.xcore.xota.foldb)"], data["v(xdut.xcore.xota.folda)"]
     assert function.folding(data, 1.8) == pytest.approx((least, swing))
+
+
+def write_swing(folder, side, swing, gain, ro=1e3, zl=5e3):
+    v_x, v_y, i_y = tian_readings(gain, ro, zl)
+    frequency = [1.0, 10.0]
+    write(folder / f"loop_swing_{side}_op.txt", ["out_diff"], [[swing]])
+    write(folder / f"loop_swing_{side}_voltage.txt",
+          ["frequency"] + [f"{n}_{p}" for n in ("vxp", "vxn", "vyp", "vyn") for p in ("re", "im")],
+          [[f, v_x / 2, 0, -v_x / 2, 0, v_y / 2, 0, -v_y / 2, 0] for f in frequency])
+    write(folder / f"loop_swing_{side}_current.txt",
+          ["frequency", "ip_re", "ip_im", "in_re", "in_im"],
+          [[f, -i_y, 0, -i_y, 0] for f in frequency])
+
+
+@pytest.mark.parametrize("high, low", [(1e4, 3e4), (3e4, 1e4)])
+def test_swing_gain_takes_the_smaller_side(tmp_path, high, low):
+    write_swing(tmp_path, "high", 0.8, high)
+    write_swing(tmp_path, "low", -0.8, low)
+    assert loop.swing_gain(tmp_path) == pytest.approx(20 * np.log10(1e4 * 5 / 6), abs=1e-6)
+
+
+def test_swing_gain_needs_the_swing(tmp_path):
+    write_swing(tmp_path, "high", 0.8, 1e4)
+    write_swing(tmp_path, "low", 0.8, 1e4)
+    with pytest.raises(WaveError, match="low swing"):
+        loop.swing_gain(tmp_path)
+
+
+def test_swing_gain_missing_file(tmp_path):
+    write_swing(tmp_path, "high", 0.8, 1e4)
+    with pytest.raises(WaveError, match="no such file"):
+        loop.swing_gain(tmp_path)
+
+
+# dac drift
+
+def write_dac(folder, values):
+    from measure import dac_drift
+    for (label, code), value in values.items():
+        write(folder / f"dac_{label}_{code}.txt", ["out_diff"], [[value]])
+    return dac_drift
+
+
+@pytest.mark.parametrize("cold, hot", [(0.021, 0.018), (0.018, 0.021)])
+def test_dac_drift_takes_the_larger_change(tmp_path, cold, hot):
+    dac_drift = write_dac(tmp_path, {("cold", 0): -0.01, ("cold", 63): cold - 0.01,
+                                     ("room", 0): -0.01, ("room", 63): 0.01,
+                                     ("hot", 0): -0.01, ("hot", 63): hot - 0.01})
+    weights = {label: dac_drift.weight(tmp_path, label) for label in dac_drift.TEMPERATURES}
+    assert weights["room"] == pytest.approx(0.001)
+    assert dac_drift.drift_pct(weights) == pytest.approx(10.0)
+
+
+def test_dac_drift_missing_temperature(tmp_path):
+    dac_drift = write_dac(tmp_path, {("room", 0): 0.0, ("room", 63): 0.02})
+    with pytest.raises(WaveError, match="no such file"):
+        dac_drift.weight(tmp_path, "hot")
+
+
+def test_dac_drift_dead_dac(tmp_path):
+    from measure import dac_drift
+    with pytest.raises(WaveError, match="no weight"):
+        dac_drift.drift_pct({"cold": 1e-3, "room": 0.0, "hot": 1e-3})

@@ -123,3 +123,26 @@ def test_same_draw_at_trim_and_corner(tmp_path):
     sample.simulate("corner", bench.Condition(temp=110, vdd=1.89, vcm=1.0), bench.code_params(7, 0.503), "op")
     sample.check_draws()
     assert sample.draws["trim_condition"] == sample.draws["corner"]
+
+
+def test_carry_nonlinearity_of_an_ideal_dac():
+    from trim.bench import carry_nonlinearity
+    assert carry_nonlinearity(tuple(2 ** bit * 1e-6 for bit in range(6))) == pytest.approx([0] * 5, abs=1e-12)
+
+
+@pytest.mark.parametrize("bit", [1, 5])
+def test_carry_nonlinearity_finds_a_short_bit(bit):
+    from trim.bench import carry_nonlinearity
+    weights = [2 ** k * 1e-6 for k in range(6)]
+    weights[bit] -= 0.5e-6
+    values = carry_nonlinearity(tuple(weights))
+    step = sum(weights) / 63
+    assert values[bit - 1] == pytest.approx((weights[bit] - sum(weights[:bit])) / step - 1)
+    assert min(values) == values[bit - 1]
+    assert values[bit - 1] < -0.4
+
+
+def test_carry_nonlinearity_of_a_dead_dac():
+    from trim.bench import BenchError, carry_nonlinearity
+    with pytest.raises(BenchError):
+        carry_nonlinearity((0.0,) * 6)

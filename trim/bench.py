@@ -16,7 +16,7 @@ import numpy as np
 
 from gmid.kit import KitError, run_ngspice
 from measure.waves import WaveError, figure, peak_to_peak, period_mean, read
-from model.offset import BITS, MIDDLE, ModelError, OffsetModel, running_scale
+from model.offset import BITS, CODES, MIDDLE, ModelError, OffsetModel, running_scale
 from trim.search import search
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,6 +146,7 @@ class Sample:
         self.top = top_cells()
         self.draws = {}
         self.runs = 0
+        self.transients = 0
         self.fallbacks = 0
 
     def deck(self, name, condition, params, control):
@@ -218,6 +219,7 @@ class Sample:
         control = "\n".join(["option interp", "save v(outp) v(outn)",
                              f"tran 1n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
         self.simulate(name, condition, code_params(code, duty, self.inject), control)
+        self.transients += 1
         data = read(self.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
         output = data["v(outp)"] - data["v(outn)"]
         offset = period_mean(data["time"], output, WINDOW_START, PERIOD, COUNT) / GAIN
@@ -233,6 +235,14 @@ class Sample:
             if self.draws[name] != first:
                 raise BenchError(f"the mismatch draw of {name} differs from {names[0]}: "
                                  f"{self.draws[name]} against {first}")
+
+
+def carry_nonlinearity(weights):
+    """Differential nonlinearity at each carry 2^k - 1 to 2^k, in mean steps."""
+    step = sum(weights) / (CODES - 1)
+    if step == 0:
+        raise BenchError("the DAC's bit weights add to zero")
+    return [(weights[bit] - sum(weights[:bit])) / step - 1 for bit in range(1, BITS)]
 
 
 def lever_code(code, offset_middle, rising):
@@ -252,6 +262,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m trim.bench", description="trim and final runs of one sample")
     parser.add_argument("--inject-uv", type=float, default=0.0,
                         help="known offset in series with the positive input, for the trim test")
+    parser.add_argument("--check-untrimmed", action="store_true",
+                        help="also run codes 31 and 32 at the corner, against the untrimmed offset "
+                             "derived from the final run")
     args = parser.parse_args(argv)
     header, netlist, folder, corner = environment()
     mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header.read_text(), re.M | re.I)
@@ -259,6 +272,9 @@ def main(argv=None):
 
     # trim at the process corner, 1.8 V, 27 C, 0.9 V common mode
     weights = sample.held_weights("trim_held", TRIM_CONDITION)
+    carries = carry_nonlinearity(weights)
+    print("trim: held bit weights " + " ".join(f"{weight * 1e6:.2f}" for weight in weights) +
+          " uV, nonlinearity at the carries " + " ".join(f"{value:+.3f}" for value in carries) + " steps")
     offset_middle, _ = sample.running("trim_middle", TRIM_CONDITION, MIDDLE)
     first = OffsetModel(weights, offset_middle, FIRST_SCALE)
     rising = first.offset(63) > first.offset(0)
@@ -279,6 +295,21 @@ def main(argv=None):
     if args.inject_uv:
         figure("offset_uv", abs(offset) * 1e6)
         figure("residual_half_steps", abs(offset) / (0.5 * abs(corner_model.step())))
+        figure("transients", sample.transients)
+        return
+    if args.check_untrimmed:
+        # the zero-current point 31.5 lies midway between codes 31 and 32
+        below, _ = sample.running("check_31", corner, MIDDLE - 1)
+        above, _ = sample.running("check_32", corner, MIDDLE)
+        direct = (below + above) / 2
+        if mismatch:
+            sample.check_draws()
+        print(f"trim: untrimmed at the corner {untrimmed * 1e6:.1f} uV from the final run, "
+              f"{direct * 1e6:.1f} uV from codes 31 and 32")
+        figure("offset_untrimmed_uv", abs(untrimmed) * 1e6)
+        figure("untrimmed_direct_uv", abs(direct) * 1e6)
+        figure("untrimmed_error_uv", abs(untrimmed - direct) * 1e6)
+        figure("transients", sample.transients)
         return
     duty_offsets = [sample.running(f"final_duty_{label}", corner, code, 0.5 + sign * DUTY_TOLERANCE)[0]
                     for label, sign in (("high", 1), ("low", -1))]
@@ -295,6 +326,9 @@ def main(argv=None):
     figure("dac_range_uv", corner_model.range() * 1e6)
     figure("dac_step_uv", abs(corner_model.step()) * 1e6)
     figure("code", code)
+    figure("dnl_worst_steps", max(abs(value) for value in carries))
+    figure("code_margin", min(code, CODES - 1 - code))
+    figure("transients", sample.transients)
 
 
 if __name__ == "__main__":
