@@ -26,21 +26,23 @@ xmb8 nbs nbs vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 p
 xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ gm/ID 12.5, L 1, 60 uA
 
 * input chopper, non-overlapping phases
-* lvt nmos because at 0.8 V common mode and 1.71 V both halves sit near threshold
-xsi1n sump ph1 gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi1p sump ph1b gp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi2n sumn ph1 gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi2p sumn ph1b gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi3n sump ph2 gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi3p sump ph2b gn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsi4n sumn ph2 gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsi4p sumn ph2b gp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* both halves lvt: at ss, 1.71 V, -20 C and a 1.0 V common mode a pfet_01v8 half has
+* 1.0 V of vsg against a 1.04 V threshold; these stay within 7.6 kohm over 0.75 to 1.05 V
+* sized by an on-resistance run, outside the gm/ID tables
+xsi1n sump ph1 gp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi1p sump ph1b gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi2n sumn ph1 gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi2p sumn ph1b gn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi3n sump ph2 gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi3p sump ph2b gn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi4n sumn ph2 gp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsi4p sumn ph2b gp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair, two halves a side for the common-centroid array
-xm1a folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
-xm1b folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
-xm2a foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
-xm2b foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ gm/ID 18, L 2, 15 uA, fT 124 MHz
+xm1a folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 18, L 1, 15 uA, fT 490 MHz, 17 um2 a half keeps the switched gate near 0.16 pF a side
+xm1b folda gp tail vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 18, L 1, 15 uA, fT 490 MHz
+xm2a foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 18, L 1, 15 uA, fT 490 MHz
+xm2b foldb gn tail vss sky130_fd_pr__nfet_01v8_lvt w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 18, L 1, 15 uA, fT 490 MHz
 
 * folding sources, 56 uA a side
 xm3 folda pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=3 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/ID 6.6, L 3, 56 uA, long for matching
@@ -57,22 +59,22 @@ xso4n foldb po2 dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xso4p foldb po2b dacp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos cascodes, 25 uA a side, dac injected at their sources
-xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 13, L 0.25, 25 uA
-xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 13, L 0.25, 25 uA
+xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm/ID 13, L 0.35, 25 uA, longer than the bias diode for loop gain at 110 C
+xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm/ID 13, L 0.35, 25 uA
 
 * nmos cascodes and sinks, 10 of 26 uA under cmfb
 * the sinks follow the output chopper, so their mismatch is not chopped and sets the
 * untrimmed offset; L 4 keeps it near 0.3 mV at the shunt
-xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
-xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ gm/ID 15.5, L 0.5, 25 uA
+xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 15.5, L 1, 25 uA
+xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 15.5, L 1, 25 uA
 xm9 sna nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
 xm10 snb nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
 xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
 xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
 
 * second stages, 112 uA a side
-xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.5, 112 uA, sets the second pole
-xm14 outn o1b vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 12, L 0.5, 112 uA, sets the second pole
+xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ gm/ID 12, L 1, 112 uA, sets the second pole, L 1 for loop gain at +-0.4 V a side
+xm14 outn o1b vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ gm/ID 12, L 1, 112 uA, sets the second pole
 xm15 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
 xm16 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
 

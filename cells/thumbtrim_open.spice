@@ -65,14 +65,17 @@ xrfp sump lan vss rf_string
 xrfn sumn lap vss rf_string
 
 * rf cf equals rin times the summing-node capacitance (0.7 pF of pair gate)
-xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
-xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
+xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 15 fF
+xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 15 fF
 
-* ripple filter, 10 kohm and 4.1 pF, 2.2 MHz with the 3 pF load
-xrop lap outp vss sky130_fd_pr__res_high_po_0p69 l=20.1 $ 10 kohm
-xron lan outn vss sky130_fd_pr__res_high_po_0p69 l=20.1 $ 10 kohm
-xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
-xcon outn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+* ripple filter, two rc sections: 6.4 kohm into 4.1 pF, then 13 kohm into the 3 pF pin load
+* the same mim as one 10 kohm section, with 10 MHz attenuated 1.3 and 30 MHz 2.8 times more
+xrop1 lap fltp vss sky130_fd_pr__res_high_po_0p69 l=12.45 $ 6.4 kohm
+xron1 lan fltn vss sky130_fd_pr__res_high_po_0p69 l=12.45 $ 6.4 kohm
+xcop fltp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+xcon fltn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+xrop2 fltp outp vss sky130_fd_pr__res_high_po_0p69 l=26.47 $ 13 kohm
+xron2 fltn outn vss sky130_fd_pr__res_high_po_0p69 l=26.47 $ 13 kohm
 
 * wire estimates
 cw_sump sump vss 15f
@@ -81,6 +84,8 @@ cw_dacp dacp vss 10f
 cw_dacn dacn vss 10f
 cw_lap lap vss 20f
 cw_lan lan vss 20f
+cw_fltp fltp vss 10f
+cw_fltn fltn vss 10f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_ph1 ph1 vss 15f

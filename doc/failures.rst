@@ -39,12 +39,47 @@ gave about 1 mV at the ota input before that gain. The sinks and their reference
 Running noise gain 2.5 to 3.2 times the held one
 ------------------------------------------------
 
-The trim bench's logs in the first full signoff run give the DAC's running effect at 2.5
+The trim bench's logs in the first full signoff run gave the DAC's running effect at 2.5
 times its held effect at typical and 3.2 times at slow_cold, against the 1.5 that the switched
-gate capacitance was expected to give. The closed loop slows by the same ratio, and the step
-bench settled in 1.44 us at slow_cold against 1.2 us in that run. The Miller capacitors went
-from 1.7 pF to 1.1 pF. The loop bench then gave a held crossover of 3.2 MHz at typical (2.2 MHz
-before) with 77 degrees of margin, and the step bench 1.01 us at slow_cold. The cause of the larger switched-capacitance effect is not yet known.
+gate capacitance was expected to give. The closed loop slowed by the same ratio. The
+running-sine bench (six tones, signoff sim at each corner) then gave a running bandwidth after
+the filter of 1.07 MHz at typical and 0.71 MHz at slow_cold. Cutting the Miller capacitors
+from 1.7 to 1.1 pF had only treated the symptom.
+
+The cause is the pair's gate capacitance behind the input chopper, about 0.7 pF a side with
+140 um2 devices. The summing node is many times smaller, so at each swap the node is pulled
+toward the wrong sign and recovers through Rin parallel Rf (19 kohm, about 13 ns against the
+50 ns half period). That halves the pair's effective transconductance on top of the
+switched-capacitor loss. Each side is now two 17 by 1 um halves (34 um2, the same W/L and
+current), Cf went from 34 to 15 fF, and the ripple filter became two RC sections to hold the
+ripple from the larger chopped offset. In the scratch runs of that change the running scale
+fell to 1.19 at fast_hot (trim bench, 8 samples), and the running bandwidth rose to 1.66 MHz at
+typical and 1.36 MHz at slow_cold (running-sine bench). The step bench then settled in 0.50 us
+at slow_cold.
+
+Input chopper off at a high common mode
+---------------------------------------
+
+At ss, 1.71 V and -20 C with a 1.0 V shunt common mode (corner slow_cold_high_cm) the function
+bench gave 16.5% gain error and -218 mV of output offset. An operating point of one input
+transmission gate at that corner gave 54.6 kohm at 1.0 V. The lvt NMOS had 0.71 V of VGS
+against a threshold near 0.84 V (body effect), and the pfet_01v8 half 1.0 V of VSG against
+about 1.04 V. Both halves are now low-threshold devices (nfet_01v8_lvt W 2 L 0.15,
+pfet_01v8_lvt W 2 L 0.35). The same operating points give at most 7.6 kohm over 0.75 to
+1.05 V at that corner, and the function bench there gave 0.010% gain error with the wider
+PMOS of the first try. The PMOS was then halved from W 4 to W 2, because pfet_01v8_lvt has a
+larger threshold coefficient (10.89 mV um) and its channel charge changes between the trim
+condition and slow_cold, which turns its mismatch into offset drift.
+
+Loop gain short at 110 C with the outputs swung
+-----------------------------------------------
+
+The loop bench gave 73.6 dB of differential loop gain at fast_hot with the outputs at
++-0.4 V a side, against the 80 dB that the gain-error split asks for. The low side's second
+stage (L 0.5) had its gds doubled at 0.53 V of VDS. Three changes were tried in turn, each
+with the loop bench at fast_hot. The second stages at L 1 gave 75.8 dB, the NMOS cascodes at
+L 1 gave 77.1 dB, and the PMOS cascodes at L 0.35 gave 81.3 dB (84.8 dB at typical), with the
+folding sources keeping 0.33 V of VSD at slow_cold (function bench). All three are kept.
 
 Regenerative inner common-mode loop
 -----------------------------------

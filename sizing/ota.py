@@ -16,16 +16,16 @@ SECOND_POLE = 10e6
 
 # sized devices: name, device, gm/ID, L, drain current, |VDS|, |VSB|, frequency that matters, note
 SIZED = [
-    ("xm1a xm1b xm2a xm2b", "nfet_01v8_lvt", 18, 2.0, 15e-6, 1.0, 0.34, CHOP,
-     "input pair halves, fT against the chopping clock"),
+    ("xm1a xm1b xm2a xm2b", "nfet_01v8_lvt", 18, 1.0, 15e-6, 1.0, 0.34, CHOP,
+     "input pair halves, fT against the chopping clock, L 1 keeps the switched gate small"),
     ("xmb0", "nfet_01v8", 12.5, 1.0, 10e-6, 0.7, 0.0, 1e6, "nmos reference"),
     ("xmb2", "pfet_01v8", 6.6, 3.0, 10e-6, 1.3, 0.0, 1e6, "pmos reference, low gm/ID for matching"),
     ("xmb8", "nfet_01v8", 12.5, 4.0, 10e-6, 0.69, 0.0, 1e6, "sink reference, long for matching"),
-    ("xm5 xm6", "pfet_01v8", 13.25, 0.25, 25e-6, 0.6, 0.5, GBW, "pmos cascodes, the folding-node pole"),
+    ("xm5 xm6", "pfet_01v8", 13.25, 0.35, 25e-6, 0.6, 0.5, GBW, "pmos cascodes, the folding-node pole"),
     ("xmb7", "pfet_01v8", 12.7, 0.25, 10e-6, 1.08, 0.4, 1e6, "pmos cascode bias diode"),
-    ("xm7 xm8", "nfet_01v8", 15.5, 0.5, 25e-6, 0.5, 0.26, GBW, "nmos cascodes"),
+    ("xm7 xm8", "nfet_01v8", 15.5, 1.0, 25e-6, 0.5, 0.26, GBW, "nmos cascodes"),
     ("xmb4", "nfet_01v8", 14.5, 0.5, 10e-6, 0.78, 0.25, 1e6, "nmos cascode bias diode"),
-    ("xm13 xm14", "nfet_01v8", 12.3, 0.5, 112e-6, 0.9, 0.0, SECOND_POLE, "second stages, gm2 sets the second pole"),
+    ("xm13 xm14", "nfet_01v8", 12.3, 1.0, 112e-6, 0.9, 0.0, SECOND_POLE, "second stages, gm2 sets the second pole"),
     ("xm18 xm19", "nfet_01v8_lvt", 13.25, 1.0, 10e-6, 0.5, 0.33, 10e6, "cmfb pair"),
     ("xm20 xm21 xm22", "pfet_01v8", 15.3, 0.35, 10e-6, 1.0, 0.0, 10e6, "cmfb loads and cmo mirror"),
 ]

@@ -21,7 +21,7 @@ BITS = 6
 
 # reference current from the bias cell, and the reference diode's size in units
 IB = 0.83e-6
-REFERENCE_UNITS = 108
+REFERENCE_UNITS = 80
 UNIT_CURRENT = IB / REFERENCE_UNITS
 
 # operating point at the typical corner, magnitudes in V

@@ -40,8 +40,10 @@ def test_pair_judged_against_the_clock():
     table = load(device, "typical")
     pair = size(table, gm_id=gm_id, L=length, gm=gm_id * current, f_matter=f_matter, vds=vds, vsb=vsb)
     assert pair.ft >= 10 * sizing.CHOP
+
+    # the review's case: a 2 um pair, as first planned, fails the rule against GBW
     try:
-        size(table, gm_id=gm_id, L=length, gm=gm_id * current, f_matter=sizing.GBW, vds=vds, vsb=vsb)
+        size(table, gm_id=gm_id, L=2.0, gm=gm_id * current, f_matter=sizing.GBW, vds=vds, vsb=vsb)
     except SizingError:
         pass
     else:
