@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through it (headroom,
 range, stability and start-up at the worst corner, budgets and CPU time). DR1 to DR14 are the
 findings of the first review, SR1 to SR3 the cases of a second review of the plan and the
-specification. Each row gives the failing case, its severity, the fix or the reason for none,
+specification, DR15 to DR25 the findings of the review of the first build, and RC1 to RC5 the
+findings of the review of the running-mode change that followed from them. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
 those of signoff/thumbtrim.toml. Every figure is from a schematic simulation (nothing is
 drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/run.
@@ -117,6 +118,78 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - low
      - thumbtrim_open brings both loops out as port pairs, and thumbtrim joins them.
      - Exists: bench loop instantiates thumbtrim_open.
+   * - DR15
+     - With the choppers running, the bandwidth after the filter was 1.07 MHz at typical and
+       0.71 MHz at slow_cold (running-sine bench), because the running noise gain was 2.5 to
+       3.2 times the held one.
+     - serious
+     - The cause was the pair's 0.7 pF of gate a side swapped at each edge. Each side is now
+       34 um2, with Cf at 15 fF and a two-section ripple filter (RC1 to RC5 below).
+     - Exists: bench sine (six tones through the whole macro, choppers running), row
+       running_bandwidth at every corner; the settling row.
+   * - DR16
+     - The trimmed offset reached 138 uV at slow_cold and 165 uV at the duty limits on
+       samples that CI does not run.
+     - serious
+     - The unchopped terms are multiplied by the running noise gain, whose ratio to the held
+       one fell from 2.5 to 3.2 to about 1.2 with DR15's fix.
+     - Exists: rows offset and offset_duty at four corners; make yield, 24 samples at
+       slow_cold, slow_cold_high_cm and fast_hot, recorded in doc/yield.rst.
+   * - DR17
+     - One sample needed code 3 of 63, and a code at an end of the range cannot trim.
+     - moderate
+     - The DAC units carry 10.4 nA (80 reference fingers), and a code of 0 or 63 fails.
+     - Exists: row trim_code_margin (at least one code from either end) at four corners; the
+       yield record counts codes at an end.
+   * - DR18
+     - Operating points at slow_cold needed ngspice's transient fallback.
+     - moderate
+     - The cause is the regenerative inner common-mode loop through the tail, which makes
+       gmin and source stepping follow a branch that ends. The fallback's state was shown to
+       be the only operating point, and no circuit change was kept (doc/failures.rst).
+     - Exists: the note in doc/failures.rst, with its block runs. Not yet: a bench check
+       that plain Newton iteration converges from the fallback's state.
+   * - DR19
+     - The gm/ID tool lost accuracy between short grid lengths and never checked pfet_01v8.
+     - moderate
+     - See the gm/ID note in doc/failures.rst.
+     - The gm/ID tests at off-grid lengths and on pfet_01v8, and bench gmid.
+   * - DR20
+     - At ss, 1.71 V, -20 C and a 1.0 V common mode the input chopper was off (54.6 kohm)
+       and the macro failed (16.5% gain error).
+     - serious
+     - Both halves of each input switch are low-threshold devices, at most 7.6 kohm there.
+     - Exists: corner slow_cold_high_cm, at which every row is judged.
+   * - DR21
+     - Running bandwidth and ripple trade through the pair's size.
+     - serious
+     - The pair was shrunk four times for the running bandwidth, and the ripple filter's
+       second section takes back the ripple (RC1).
+     - Exists: rows running_bandwidth and ripple at four corners; make crossings runs the sine
+       and trim benches with the passives against the transistors (doc/crossings.rst).
+   * - DR22
+     - CPU time not redone for four corners.
+     - serious
+     - The trim bench counts its running transients (figure transients), and .ci/run prints
+       the total CPU time of CI and fails above 200 CPU minutes.
+     - Exists: .ci/run's total.
+   * - DR23
+     - A circuit fault in the drawn ota's schematic only breaks lvs.
+     - moderate
+     - The circuit faults go into cells that stay schematic.
+     - Not yet: no planted faults (pending faults).
+   * - DR24
+     - A model's running terms taken from the charge-transfer formula.
+     - moderate
+     - The model takes them from block runs.
+     - Not yet: the model (pending model).
+   * - DR25
+     - DAC units in weak inversion leave up to 0.54 of a step of nonlinearity at the midscale
+       carry.
+     - moderate
+     - The units carry 10.4 nA; the trim bench prints the held bit weights and the worst
+       nonlinearity at each carry (dnl_worst_steps).
+     - Exists: the yield record lists dnl_worst_steps for every sample.
    * - SR1
      - Resistor mismatch at 66 dB of CMRR adds (common mode - vdd/2)/2000 to the trimmed
        offset. At 1.89 V with a 0.8 V common mode that is 72 uV, 182 uV in all.
@@ -137,3 +210,64 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - The trim bench prints the smaller end of the running DAC range from the bit weights
        and the measured running scale.
      - Exists: row dac_range (at least 1000 uV at every corner and sample).
+
+Review of the running-mode change
+---------------------------------
+
+The change for DR15, DR20 and DR21 (a low-threshold input switch, a pair four times smaller
+in area, Cf retuned, and a larger DAC unit) was written up with its figures from signoff sim
+runs of a working copy and reviewed once before it was built. The reviewer read only the
+specification, the plan and the change, and worked the cases below by hand calculation and
+single-device ngspice runs. Its findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC1
+     - Ripple at the R C -28% crossing. 8.5 mV at fast_hot (first-order filter) scales to
+       10.0 to 10.9 mV there, at or over the 10 mV row.
+     - serious
+     - Two RC sections with the same MIM: 6.4 kohm into 4.1 pF, then 13 kohm into the pin.
+       The trim bench at fast_hot on samples 1 to 8 then gave 7.4 mV, against 8.5 mV with
+       one section.
+     - The ripple row at four corners; the trim bench at the two crossings of passives
+       against transistors (doc/crossings.rst).
+   * - RC2
+     - The first pfet_01v8_lvt switch (W 4) has 10.89 mV um of threshold mismatch and a
+       channel charge that changes between the trim condition and slow_cold, about 14 uV
+       sigma of offset drift.
+     - moderate
+     - The PMOS is W 2 (at most 7.6 kohm at ss, 1.71 V, -20 C over 0.75 to 1.05 V).
+     - Rows offset and offset_duty at slow_cold; the yield run at slow_cold.
+   * - RC3
+     - With 13 nA units the step was 62 uV at fast_hot, so the trimmed offset at slow_cold
+       could reach 138 uV summed.
+     - moderate
+     - 80 reference fingers, 10.4 nA units: a step of 50 to 52 uV and a range of at least
+       1.56 mV at fast_hot (trim bench, samples 1 to 8).
+     - Rows offset, offset_duty and dac_range at four corners; the yield record.
+   * - RC4
+     - At the R C +36% crossing the running bandwidth scales to about 1.18 MHz, below the
+       plan's 1.2 MHz budget but above the 1 MHz row.
+     - low
+     - None needed for the row; the figure is recorded.
+     - The sine bench at both passive crossings (doc/crossings.rst).
+   * - RC5
+     - pfet_01v8_lvt is outside the gm/ID tool's tables.
+     - low
+     - The input switches are sized by an on-resistance run, which the ota netlist and its
+       sizing script say.
+     - sizing/ota.py prints that the switches are not sized by gm/ID.
+
+The reviewer also found no fault in the switch on-resistance over the process, supply,
+temperature and common-mode ranges, the smaller pair's gm/ID, fT (about 0.5 GHz) and headroom,
+the held noise at 10 MHz, the DC CMRR, Cf, start-up and the held mode, and the DAC range. It
+did not check the clock generator's drive of the larger input switches. The clkgen block
+bench loads each phase with 50 fF, against about 30 fF estimated for two PMOS switch gates
+and the 15 fF wire estimate.

@@ -157,3 +157,62 @@ is now a table axis, and the gmid bench gives fu within 0.1 to 0.7% of ngspice a
 corners (signoff run). A related trap: without ngbehavior=hsa a multi-finger device picks its
 model bin by total width, so every project ngspice run writes the same start-up file as
 signoff.
+
+Operating point found only by the transient fallback
+----------------------------------------------------
+
+At slow_cold the first operating point of the ac, loop, step and noise benches failed gmin
+stepping and source stepping, and ngspice used the state at the end of its 10 us transient
+fallback instead. At typical the ac, step and noise benches did the same and the loop bench
+converged by source stepping. At slow_cold_high_cm every operating point converged by source
+or gmin stepping, and at fast_hot by gmin stepping (one run of each bench at each corner,
+seed 1, schematic). These runs, and those below, were of a working copy with the smaller pair
+and the low-threshold input switch, before the cascodes and second stages were lengthened
+and the filter got its second section.
+
+Each block was then solved alone at slow_cold with its loads and with its inputs held as the
+macro holds them (clk low through 200 ohm, trim code 32 through 1 kohm). The bias cell, the
+clock generator and the trim DAC converge by plain Newton iteration. The ota with an ideal
+7.5 uA bias current, ideal phases, ideal DAC currents and the macro's resistor network needs
+true gmin stepping, and with the real clock generator or the real trim DAC in place of the
+ideal sources the whole ladder fails.
+
+The cause is the regenerative inner common-mode loop described above. With the CMFB held at
+AC (1 F on cmi) and the loop broken at oap and oan, its return ratio at 10 Hz is -220 at
+typical and -470 at slow_cold, and with the tail replaced by an ideal current source it falls
+to 2e-4. The CMFB holds the closed loop at one state, but both continuation methods pass
+through conditions where the CMFB has lost control and follow a branch with the outputs at
+the supply, and that branch ends. Source stepping stops at 80.6% of the sources, near the
+supply at which the ota turns on in a slow supply ramp (1.40 to 1.45 V at slow_cold). Gmin
+stepping stops at a node conductance of 2.6e-8 S. The trim DAC's units carry 6.5 nA each, and
+with 3.3e-8 S on every node the DAC draws 7.9 uA from each folding node instead of
+0.22 uA. With an ideal tail the macro converges by gmin stepping.
+
+The fallback's state is the macro's operating point apart from the bias cell's CTAT branch.
+Plain Newton iteration started from it converges at once, and only ctat and ctat_gate move by
+more than 0.5 mV (30 and 13 mV at slow_cold, 43 and 5 mV at typical), because the fallback
+transient had not settled there. The ac bench at slow_cold run from that Newton solution gives
+the same gain error (0.036%) and bandwidth (1.538 MHz) as from the fallback.
+
+No second state exists at the operating supply. With the CMFB opened and cmi swept from 0 to
+1.2 V, the outputs sit at ground up to a cmi of 0.682 to 0.690 V and at the supply above it,
+while the CMFB output is 0.735 to 0.743 V in the first case and 0.147 to 0.368 V in the
+second, so cmo equals cmi exactly once at each of the four corners. Supply ramps at
+slow_cold and slow_cold_high_cm (up in 100 us, down to 1.2 V and up again) agree within 6 mV
+from 1.45 V up. The other suspects were ruled out as follows:
+
+- The clock generator has one state with clk held low, because clkb holds n2 low whatever d1
+  is. Plain Newton started from the other phase state returns to phase 1.
+- The bias cell opened at the gate of xm3 returns pgate equal to its input once at each
+  corner, and with xm3 off the start-up holds pgate at 0.36 to 0.67 V, so there is no
+  zero-current state.
+- A 100 Mohm shunt on every node leaves the failure unchanged, so no node without a DC path
+  is involved. The only floating node found is xnor2_stack in the clock generator, between two
+  PMOS that are both off with clk low. It drives no gate.
+
+No circuit change was made. Removing the loop needs a tail about 500 times stiffer, which the
+0.21 V across the tail at slow_cold does not allow. Taking every mirror of ib to L 4 (tail
+W 96) let gmin stepping converge at slow_cold, slow_cold_high_cm and fast_hot but not at
+typical, and lowered the output common mode by 65 to 93 mV, so it was not kept. The ac, loop,
+step and noise benches still accept the fallback, so they would not flag a second state if a
+later change introduced one.
