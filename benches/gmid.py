@@ -1,8 +1,20 @@
 #!/usr/bin/env python3
+"""Intrinsic gain stages sized from this corner's gm/ID tables, against ngspice.
+
+Each case sizes one device for gm/ID, L and fu into CL at VDS = vdd/2, and the stage is then
+simulated (gmid.igs). The cases are a grid length, lengths between grid points below 0.5 um
+on both nfets, and a pfet_01v8 between grid points. Each device is swept at the grid lengths
+around its cases only (gmid.sweep.bracket) and at every width, VSB, VDS and VGS of the full
+tables, so every lookup reads the same grid points, with the same weights, as it would in a
+table built by make tables.
+
+Prints gmid_error_pct and fu_error_pct, the worst over the cases, and each case's pair as
+gmid_error_pct_CASE and fu_error_pct_CASE.
+"""
+
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,15 +22,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 
-from gmid import igs, kit, sweep  # noqa: E402
+from gmid import igs, sweep  # noqa: E402
 from gmid.size import SizingError, describe, size  # noqa: E402
 from gmid.table import Table, TableError  # noqa: E402
 
-DEVICE = "nfet_01v8_lvt"
-GM_ID = 15.0
-LENGTH = 0.5
-FU = 50e6
-CLOAD = 1e-12
+# name, device, gm/ID (1/V), L (um), fu (Hz), CL (F)
+CASES = (
+    # the first case, at a grid length
+    ("lvt_grid", "nfet_01v8_lvt", 15.0, 0.5, 50e6, 1e-12),
+    # between 0.3 and 0.35, where the old 0.25 0.35 0.5 grid gave ID 6% and fu 5% off
+    ("lvt_short", "nfet_01v8_lvt", 15.0, 0.325, 50e6, 1e-12),
+    # between 0.17 and the 0.18 bin edge, where the ff models jump by 28% in ID
+    ("nfet_short", "nfet_01v8", 15.0, 0.175, 50e6, 1e-12),
+    # between 0.22 and the 0.25 bin edge, where pfet_01v8's threshold moves fastest
+    ("pfet_short", "pfet_01v8", 10.0, 0.235, 20e6, 1e-12),
+)
 
 
 class BenchError(RuntimeError):
@@ -43,18 +61,18 @@ def supply(header):
     return float(found[0])
 
 
-def simulate(deck_path):
-    kit.write_spiceinit(deck_path.parent)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log = deck_path.with_suffix(".log")
-    log.write_text(text)
-    if result.returncode != 0:
-        first = (sweep.problems(text) or ["no error line"])[0]
-        raise BenchError(f"ngspice exited with {result.returncode} ({first}); see {log}")
-    if found := sweep.problems(text):
-        raise BenchError(f"ngspice reported: {found[0]} (see {log})")
+def tables(corner, header, folder, includes):
+    """One table for each device of CASES, swept at the grid lengths around its cases."""
+    lengths = {}
+    for _, device, _, length, _, _ in CASES:
+        lengths.setdefault(device, set()).update(sweep.bracket(length, sweep.LENGTHS))
+    found = {}
+    for device, grid in lengths.items():
+        path, = sweep.sweep(corner, header=header, out=folder, devices=(device,),
+                            lengths=tuple(sorted(grid)), includes=includes,
+                            work=folder / "sweep")
+        found[device] = Table.read(path)
+    return found
 
 
 def main():
@@ -73,36 +91,23 @@ def main():
     vdd = supply(header)
     vds = vdd / 2
 
-    # tables at this corner
-    paths = sweep.sweep(corner, header=header, out=folder, devices=(DEVICE,),
-                        includes=includes, work=folder / "sweep")
-    table = Table.read(paths[0])
+    found = tables(corner, header, folder, includes)
+    results = {}
+    for name, device, gm_id, length, fu, cload in CASES:
+        sizing = size(found[device], gm_id=gm_id, L=length, fu=fu, cload=cload, vds=vds)
+        note(f"{name}: {describe(device, sizing)}")
+        note(f"{name}: Cdd {sizing.cdd * 1e15:.3f} fF after {sizing.iterations} passes, "
+             f"vds {vds:g} V")
+        stage = igs.measure(sizing, header, vdd, cload, folder / name, includes=includes)
+        note(f"{name}: ngspice ID {stage.id * 1e6:.3f} uA (table {sizing.id * 1e6:.3f}), "
+             f"gm/ID {stage.gm_id:.4g} (table {gm_id:g}), fu {stage.fu / 1e6:.4g} MHz "
+             f"(target {fu / 1e6:g})")
+        results[f"gmid_error_pct_{name}"] = igs.error_pct(stage.gm_id, gm_id)
+        results[f"fu_error_pct_{name}"] = igs.error_pct(stage.fu, fu)
 
-    # sizing
-    sizing = size(table, gm_id=GM_ID, L=LENGTH, fu=FU, cload=CLOAD, vds=vds)
-    note(describe("m1", sizing))
-    note(f"Cdd {sizing.cdd * 1e15:.3f} fF after {sizing.iterations} passes, vds {vds:g} V")
-
-    # stage in ngspice
-    deck_path = folder / "stage.spice"
-    deck_path.write_text(igs.deck(sizing, header, vdd, CLOAD, includes=includes))
-    simulate(deck_path)
-    _, point = sweep.read_raw(folder / "stage_op.raw", ["v(d)", "i(vs)"])
-    drain = float(point["v(d)"][0])
-    if not math.isclose(drain, vds, abs_tol=1e-4):
-        raise BenchError(f"the drain sits at {drain:.6g} V, not {vds:g} V")
-    gate, swept = sweep.read_raw(folder / "stage_dc.raw", ["i(vs)"])
-    gm, current = igs.transconductance(gate, swept["i(vs)"])
-    if not math.isclose(current, float(point["i(vs)"][0]), rel_tol=1e-3):
-        raise BenchError(f"ID {current:g} A in the gate sweep, {point['i(vs)'][0]:g} A at .op")
-    frequency, response = sweep.read_raw(folder / "stage_ac.raw", ["v(d)"])
-    fu = igs.unity_frequency(frequency, response["v(d)"])
-
-    gm_id = gm / current
-    note(f"ngspice: ID {current * 1e6:.3f} uA (table {sizing.id * 1e6:.3f}), "
-         f"gm/ID {gm_id:.4g} (table {GM_ID:g}), fu {fu / 1e6:.4g} MHz (target {FU / 1e6:g})")
-    results = {"gmid_error_pct": igs.error_pct(gm_id, GM_ID),
-               "fu_error_pct": igs.error_pct(fu, FU)}
+    names = [case[0] for case in CASES]
+    results["gmid_error_pct"] = max(results[f"gmid_error_pct_{name}"] for name in names)
+    results["fu_error_pct"] = max(results[f"fu_error_pct_{name}"] for name in names)
     for name, value in results.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")

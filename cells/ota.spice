@@ -15,7 +15,7 @@ xrb0 nbcr vss vss sky130_fd_pr__res_high_po_0p69 l=52 $ 25 kohm
 
 * pmos cascode bias, 10 uA through 55 kohm leaves 0.5 V across the folding sources
 xmb6 nbpcr ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
-xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13, L 0.25, 10 uA
+xmb7 nbpcr nbpcr pbcr vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.25 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ gm/ID 13, L 0.25, 10 uA
 xrb1 vdd pbcr vss sky130_fd_pr__res_high_po_0p69 l=116 $ 55 kohm
 
 * sink bias, long so the post-chopper sinks match

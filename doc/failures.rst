@@ -216,3 +216,31 @@ W 96) let gmin stepping converge at slow_cold, slow_cold_high_cm and fast_hot bu
 typical, and lowered the output common mode by 65 to 93 mV, so it was not kept. The ac, loop,
 step and noise benches still accept the fallback, so they would not flag a second state if a
 later change introduced one.
+
+gm/ID tables wrong between grid lengths below 0.5 um
+----------------------------------------------------
+
+Intrinsic gain stages sized from the first tables (lengths 0.15, 0.25, 0.35 and 0.5 um;
+gmid.igs with the kit header, VDS vdd/2, 1 pF, typical) missed ngspice by far more between
+grid lengths than at them. An nfet_01v8_lvt stage at gm/ID 15 and 50 MHz gave ID +6.2% and
+fu +5.2% at L 0.3 (0.7% fu at L 0.5), and ID -22% with gm/ID +9.0% at L 0.17. A pfet_01v8
+stage at gm/ID 10 and L 0.2 was 17% off in gm/ID, and the pfet had never been checked.
+
+The cause is the length grid. Inside one model bin the threshold moves by up to 65 mV
+(nfet_01v8 from 0.15 to 0.18 um, pfet_01v8 from 0.18 to 0.25 um), so the VGS found at one
+gm/ID between 0.15, 0.25 and 0.35 um was up to 40 mV off. Once the grid was dense a second
+cause showed: the ss and ff corners shift each bin on its own, so the models jump at the bin
+edges (at 0.18 um by up to 27 mV in VGS and 28% in ID), and a grid point at an edge carried
+the upper bin into the interval below it. A third, smaller cause: pfet_01v8's gm/ID rises
+again below threshold, so the first fall through a target could lie in weak inversion.
+
+The tables now have 24 lengths, dense below 0.5 um, and 14 widths, with the 0.18, 0.25 and
+0.5 um and the 0.55 and 1 um bin edges swept from both sides. The lookup takes the last fall
+of gm/ID through the target, and the sizing halves its bracket once a pass overshoots. The
+gmid bench now checks four stages (a grid length, nfet_01v8_lvt at L 0.325, nfet_01v8 at
+L 0.175 and pfet_01v8 at L 0.235), and its worst case gave gm/ID within 0.68, 0.86 and 0.35%
+and fu within 0.99, 1.23 and 1.52% at typical, slow_cold and fast_hot (signoff sim, one run
+at each corner). In a wider check of lookups at 5 mV steps, 40 of about 33,000 still miss 2%
+in gm/ID, all at L 0.26 um or shorter and mostly at widths of 0.5 to 1.25 um (worst 3.7%,
+nfet_01v8 at W 0.5 at slow_cold), with fu within 8.3%. The tables take about 2 CPU minutes a
+corner to build, against 23 s before.

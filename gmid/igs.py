@@ -2,12 +2,19 @@
 
 The stage and its reading follow Jespers and Murmann, Systematic Design of Analog CMOS
 Circuits, chapter 3, section 3.1: one device driven by an ideal gate source, an ideal
-current source load and CL at the drain.
+current source load and CL at the drain. An nfet has its source at ground, a pfet at vdd;
+either way the gate source sets the table's VGS magnitude and the drain sits at the sizing's
+VDS from the source.
 """
 
 import math
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+
+from gmid import kit, sweep
 
 # gate step for the central difference that gives gm
 GATE_STEP = 1e-3
@@ -15,6 +22,27 @@ GATE_STEP = 1e-3
 
 class MeasureError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Stage:
+    """What ngspice gives for one sized stage."""
+
+    id: float       # A, magnitude
+    gm: float       # S
+    gm_id: float    # 1/V
+    fu: float       # Hz
+    vds: float      # V, magnitude at the operating point
+
+
+def polarity(device):
+    """n or p, from the device name."""
+    name = device.removeprefix("sky130_fd_pr__")
+    if name.startswith("nfet"):
+        return "n"
+    if name.startswith("pfet"):
+        return "p"
+    raise MeasureError(f"{device} is neither an nfet nor a pfet")
 
 
 def finite(name, values):
@@ -71,23 +99,35 @@ def error_pct(measured, target):
 
 
 def deck(sizing, header, vdd, cload, includes=(), data="stage"):
-    """Text of the stage's deck: operating point, gate sweep for gm, and AC for fu."""
+    """Text of the stage's deck: operating point, gate sweep for gm, and AC for fu.
+
+    vdd (V) must be the header's vdd, since a pfet's gate and drain are placed from it.
+    """
+    p = polarity(sizing.device) == "p"
+    if p and not sizing.vgs + sizing.vsb < vdd:
+        raise MeasureError(f"VSG {sizing.vgs:g} V and VSB {sizing.vsb:g} V do not fit in "
+                           f"vdd {vdd:g} V")
     area = 0.29 * sizing.w
     perimeter = 2 * (sizing.w + 0.29)
-    gate = sizing.vgs
+    # a pfet's source is at vdd, so its gate and drain sit below vdd by VSG and VSD
+    gate = vdd - sizing.vgs if p else sizing.vgs
+    drain = vdd - sizing.vds if p else sizing.vds
+    bulk = vdd + sizing.vsb if p else (-sizing.vsb if sizing.vsb else 0.0)
     lines = ["intrinsic gain stage sized from the gm/ID tables"]
     lines += [f".include {path}" for path in includes]
     lines += [
         f".include {header}",
         "vdd vdd 0 dc {vdd}",
         f"vg g 0 dc {gate:.9g} ac 1",
-        "vs s 0 dc 0",
-        f"iload vdd d dc {sizing.id:.9g}",
-        "* the inductor holds the drain at vdd/2 for the operating point and is open at AC",
+        # i(vs) is the drain current for either polarity
+        "vs vdd s dc 0" if p else "vs s 0 dc 0",
+        f"vb b 0 dc {bulk:.9g}",
+        f"iload d 0 dc {sizing.id:.9g}" if p else f"iload vdd d dc {sizing.id:.9g}",
+        "* the inductor holds the drain for the operating point and is open at AC",
         "lhold d hold 1e6",
-        "vhold hold 0 dc {vdd/2}",
+        f"vhold hold 0 dc {drain:.9g}",
         f"cl d 0 {cload:.9g}",
-        f"xm1 d g s 0 sky130_fd_pr__{sizing.device} w={sizing.w:.6g} l={sizing.l:g} "
+        f"xm1 d g s b sky130_fd_pr__{sizing.device} w={sizing.w:.6g} l={sizing.l:g} "
         f"nf=1 ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}",
         ".control",
         "set num_threads=1",
@@ -105,3 +145,55 @@ def deck(sizing, header, vdd, cload, includes=(), data="stage"):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def simulate(deck_path):
+    """One batch ngspice run of a deck in its folder, one thread; returns the log text."""
+    deck_path = Path(deck_path)
+    kit.write_spiceinit(deck_path.parent)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log = deck_path.with_suffix(".log")
+    log.write_text(text)
+    if result.returncode != 0:
+        first = (sweep.problems(text) or ["no error line"])[0]
+        raise MeasureError(f"ngspice exited with {result.returncode} ({first}); see {log}")
+    if found := sweep.problems(text):
+        raise MeasureError(f"ngspice reported: {found[0]} (see {log})")
+    return text
+
+
+def measure(sizing, header, vdd, cload, folder, includes=(), name="stage"):
+    """Write, run and read the stage's deck in folder; returns a Stage.
+
+    Raises MeasureError when ngspice fails, when the drain is not held at the sizing's VDS,
+    or when the gate sweep and the operating point disagree on ID.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.spice"
+    deck_path.write_text(deck(sizing, header, vdd, cload, includes=includes, data=name))
+    simulate(deck_path)
+    p = polarity(sizing.device) == "p"
+    try:
+        _, point = sweep.read_raw(folder / f"{name}_op.raw", ["v(d)", "i(vs)"])
+        gate, swept = sweep.read_raw(folder / f"{name}_dc.raw", ["i(vs)"])
+        frequency, response = sweep.read_raw(folder / f"{name}_ac.raw", ["v(d)"])
+    except sweep.SweepError as error:
+        raise MeasureError(str(error)) from None
+    drain = float(point["v(d)"][0])
+    vds = vdd - drain if p else drain
+    if not math.isclose(vds, sizing.vds, abs_tol=1e-4):
+        raise MeasureError(f"the drain sits {vds:.6g} V from the source, not {sizing.vds:g} V")
+    gate = np.asarray(gate).real
+    current = np.asarray(swept["i(vs)"]).real
+    if p:
+        # VSG rises as the gate falls
+        gate, current = (vdd - gate)[::-1], current[::-1]
+    gm, id_ = transconductance(gate, current)
+    if not math.isclose(id_, float(np.real(point["i(vs)"][0])), rel_tol=1e-3):
+        raise MeasureError(f"ID {id_:g} A in the gate sweep, {np.real(point['i(vs)'][0]):g} A "
+                           f"at the operating point")
+    fu = unity_frequency(frequency, response["v(d)"])
+    return Stage(id=id_, gm=gm, gm_id=gm / id_, fu=fu, vds=vds)

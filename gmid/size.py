@@ -73,9 +73,13 @@ def size(table, gm_id, L, gm=None, fu=None, cload=None, f_matter=None, vds=0.9, 
     where = f"{table.device} at gm/ID={gm_id:g} L={L:g}"
     narrowest = float(table.axes["w"][0])
 
-    # self-loading, starting from Cdd = 0 at the widest W
+    # self-loading, starting at the widest W: each pass maps W to target / (gm/ID ID/W), all
+    # looked up at W. ID/W can rise with W nearly as fast as W (nfet_01v8 from 3 to 4 um at
+    # L 0.175) and steps across the bin edges that the tables hold from both sides
+    # (gmid.sweep), so the passes can circle the answer (10 of 2550 sizings at typical did,
+    # for 200 passes); once they have been on both sides of it, they halve that bracket.
     width = table.widest
-    cdd = 0.0
+    below = above = None
     for iterations in range(1, ITERATIONS + 1):
         id_w = look("id_w", width)
         cdd_w = look("cdd_w", width)
@@ -84,18 +88,27 @@ def size(table, gm_id, L, gm=None, fu=None, cload=None, f_matter=None, vds=0.9, 
             if loading >= 1:
                 raise SizingError(f"{where}: the drain capacitance alone holds fu below "
                                   f"{fu / 1e6:.4g} MHz (2 pi fu Cdd/W is {loading:.3g} of gm/W)")
-            target = 2 * math.pi * fu * (cload + cdd)
+            target = 2 * math.pi * fu * (cload + cdd_w * width)
         else:
             target = gm
         updated = target / gm_id / id_w
-        if updated < narrowest * (1 - 1e-9):
+        if updated < narrowest * (1 - 1e-9) and width <= narrowest * (1 + 1e-9):
             raise SizingError(f"{where}: W={updated:.3g} um is narrower than the narrowest "
                               f"swept, {narrowest:g} um")
-        settled = iterations > 1 and abs(updated - width) <= TOLERANCE * updated
-        width = updated
-        cdd = cdd_w * width
-        if settled:
+        if abs(updated - width) <= TOLERANCE * updated:
+            width = updated
             break
+        if updated > width:
+            below = width if below is None else max(below, width)
+        else:
+            above = width if above is None else min(above, width)
+        if below is None or above is None:
+            width = max(updated, narrowest)
+        elif above - below <= TOLERANCE * above:
+            # no W maps onto itself, as at a step in the models: the step's W
+            break
+        else:
+            width = math.sqrt(below * above)
     else:
         raise SizingError(f"{where}: W did not settle in {ITERATIONS} passes (last {width:.4g} um)")
 

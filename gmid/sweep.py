@@ -17,18 +17,35 @@ DEVICES = {
     "pfet_01v8": {"polarity": "p", "prefix": "xp"},
 }
 
-# the continuous models bin L at 0.15 0.18 0.25 0.5 1 2 4 8 um for all three
-LENGTHS = (0.15, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+# The continuous models bin L at 0.15 0.18 0.25 0.5 1 2 4 8 um and W at 0.42 0.55 1 3 5 7 um
+# (the lvt has no 0.55 edge), for all three devices. At the typical corner the models are
+# continuous at every edge but turn sharply there; the ss and ff corners shift each bin on
+# its own, so at 0.18 0.25 0.5 um and 0.55 1 um they jump (at 0.18 um by up to 27 mV in VGS
+# and 28% in ID at one gm/ID). Each of those edges is therefore swept on both sides, at the
+# edge and 0.1 nm below it (which no drawn device reaches, since L and W are on a 5 nm
+# grid), so that no interpolation spans a jump; above 1 um and at 3 5 7 um the jumps are
+# below 1 mV. Below 0.5 um the threshold moves by up to 65 mV inside one bin (nfet_01v8 from
+# 0.15 to 0.18 um, pfet_01v8 from 0.18 to 0.25 um), so the grid is dense there: with
+# 0.15 0.25 0.35 the VGS found at a gm/ID between grid lengths was up to 40 mV off, and
+# without 0.155 a fast_hot pfet_01v8 stage at L 0.155 was 2.2% off in gm/ID.
+LENGTHS = (0.15, 0.155, 0.16, 0.17, 0.1799, 0.18, 0.19, 0.2, 0.22, 0.2499, 0.25, 0.27, 0.3, 0.35,
+           0.4, 0.4999, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(73))
 VDS = (0.1, 0.2, 0.35, 0.5, 0.7, 0.9, 1.2, 1.5, 1.8)
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 
-# below about 10 um the kit's narrow-width effect moves ID/W by 10% or more, so W is
-# an axis and not a scale factor; from 10 to 20 um ID/W moves by about 1%
-WIDTHS = (0.42, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0, 20.0)
+# Below about 7 um the kit's narrow-width effect moves ID/W by 10% or more, so W is an axis
+# and not a scale factor; from 7 to 20 um ID/W moves by 1% or less. The points between the
+# bin edges follow the short-channel bins, where VGS at one gm/ID moves by up to 30 mV
+# inside the 5 to 7 um bin.
+WIDTHS = (0.42, 0.5499, 0.55, 0.7, 0.9999, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 20.0)
 
+# saved at every point of every sweep; saving a vector costs about as much as the model
+# does, so the internal VBS and VDS that give the series resistance come from one
+# operating point (RESISTANCE) and not from the sweeps
 PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgso", "cgdo", "cgbo",
-              "cdd", "capbd", "vbs", "vds", "vth", "vdsat")
+              "cdd", "capbd", "vth", "vdsat")
+RESISTANCE = ("id", "vbs", "vds")
 
 
 class SweepError(RuntimeError):
@@ -79,15 +96,16 @@ def deck(devices, lengths, widths, vgs, vds, vsb, header, includes=(), data="run
                          f"w={width:g} l={length:g} nf=1 {junctions(width)}")
 
     count = len(lengths) * len(widths)
-    saved = [vector(device, index, parameter)
-             for device in devices
-             for index in range(count)
-             for parameter in PARAMETERS]
     # wrdata slows down badly with thousands of vectors, so every sweep goes to a binary rawfile
     lines += [".control", "set num_threads=1", "set filetype=binary"]
-    for start in range(0, len(saved), 8):
-        lines.append("save " + " ".join(saved[start:start + 8]))
 
+    # one operating point at the strongest bias, for the series resistance
+    lines += save_lines(devices, count, RESISTANCE)
+    lines += [f"alter vbn dc={-vsb[0]:g}", f"alter vbp dc={vsb[0]:g}",
+              f"alter vdn dc={vds[-1]:g}", f"alter vgn dc={vgs[-1]:g}", "op",
+              f"write {data}_op.raw", "destroy all", "delete all"]
+
+    lines += save_lines(devices, count, PARAMETERS)
     run = 0
     for body in vsb:
         lines.append(f"alter vbn dc={-body:g}")
@@ -100,6 +118,14 @@ def deck(devices, lengths, widths, vgs, vds, vsb, header, includes=(), data="run
             run += 1
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def save_lines(devices, count, parameters):
+    saved = [vector(device, index, parameter)
+             for device in devices
+             for index in range(count)
+             for parameter in parameters]
+    return ["save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
 
 
 def read_raw(path, names):
@@ -138,7 +164,20 @@ def read_raw(path, names):
     return data[:, 0], {name: data[:, position[name.lower()]] for name in names}
 
 
-def reduce(raw, vds, vsb, width):
+def series_resistance(current, vbs, vds_inside, vds, vsb):
+    """Source and drain series resistance (ohm) of one device from one operating point.
+
+    ngspice reports VBS and VDS at the internal nodes behind the kit's source and drain
+    resistance, so the drops across those give the resistances.
+    """
+    if not current > 0:
+        raise SweepError(f"drain current {current:g} A at the strongest bias")
+    rs = (-vsb - vbs) / current
+    rd = (vds - vds_inside) / current - rs
+    return rs, rd
+
+
+def reduce(raw, width, rs, rd):
     """Table quantities from the raw operating-point vectors of one device, length and width."""
     current = raw["id"]
     if np.any(current <= 0):
@@ -146,9 +185,6 @@ def reduce(raw, vds, vsb, width):
 
     # ngspice reports gm and gds at the internal nodes behind the kit's
     # source and drain resistance, so refer them to the terminals
-    strongest = np.unravel_index(np.argmax(current), current.shape)
-    rs = (-vsb[strongest] - raw["vbs"][strongest]) / current[strongest]
-    rd = (vds[strongest] - raw["vds"][strongest]) / current[strongest] - rs
     denominator = 1 + (raw["gm"] + raw["gmbs"] + raw["gds"]) * rs + raw["gds"] * rd
     gm = raw["gm"] / denominator
     gds = raw["gds"] / denominator
@@ -165,7 +201,7 @@ def reduce(raw, vds, vsb, width):
         "cgg_w": cgg / width,
         "vth": raw["vth"],
         "vdsat": raw["vdsat"],
-    }, (rs, rd)
+    }
 
 
 def problems(text):
@@ -175,25 +211,93 @@ def problems(text):
                          r"could not find|unable to|undefined", line, re.I)]
 
 
-def check_log(text, work, runs, points):
+def check_log(text, log, runs, points):
     """The temperature that ngspice ran at, once every sweep is known to be whole."""
     if found := problems(text):
-        raise SweepError(f"ngspice reported: {found[0]} (see {work / 'sweep.log'})")
+        raise SweepError(f"ngspice reported: {found[0]} (see {log})")
     temperatures = set(re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+)", text))
     if len(temperatures) != 1:
         raise SweepError(f"ngspice ran at temperatures {sorted(temperatures)}")
     counts = [int(count) for count in re.findall(r"No\. of Data Rows : (\d+)", text)]
-    if len(counts) != runs or any(count != points for count in counts):
-        raise SweepError(f"expected {runs} sweeps of {points} points, ngspice gave {counts}")
-    return float(temperatures.pop()), sum(counts)
+    if counts != [1] + [points] * runs:
+        raise SweepError(f"expected one operating point and {runs} sweeps of {points} points, "
+                         f"ngspice gave {counts}")
+    return float(temperatures.pop()), sum(counts[1:])
+
+
+def bracket(value, grid):
+    """The two grid values around value (the value and the next one up on a grid point)."""
+    grid = tuple(grid)
+    if not grid[0] <= value <= grid[-1]:
+        raise SweepError(f"{value} is outside the grid {grid[0]:g} to {grid[-1]:g}")
+    index = min(int(np.searchsorted(grid, value, side="right")) - 1, len(grid) - 2)
+    return grid[index], grid[index + 1]
+
+
+def run_device(device, work, header, includes, lengths, widths, vgs, vds, vsb):
+    """One device's ngspice run in work: raw[geometry][parameter] over (vsb, vds, vgs), the
+    series resistances (rs, rd) of each geometry, the temperature that ngspice ran at, and
+    the number of rows that the sweeps wrote."""
+    deck_path = work / f"{device}.spice"
+    deck_path.write_text(deck((device,), lengths, widths, vgs, vds, vsb, header,
+                              includes=includes, data=device))
+    for stale in work.glob(f"{device}_*.raw"):
+        stale.unlink()
+    kit.write_spiceinit(work)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    log = deck_path.with_suffix(".log")
+    log.write_text(text)
+    if result.returncode != 0:
+        first = (problems(text) or ["no error line"])[0]
+        raise SweepError(f"{device}: ngspice exited with {result.returncode} ({first}); "
+                         f"see {log}")
+    temperature, rows = check_log(text, log, len(vds) * len(vsb), len(vgs))
+
+    shapes = geometries(lengths, widths)
+    names = [vector(device, index, parameter)
+             for index in range(len(shapes))
+             for parameter in RESISTANCE]
+    _, point = read_raw(work / f"{device}_op.raw", names)
+    resistances = []
+    for index, (length, width) in enumerate(shapes):
+        values = [float(point[vector(device, index, parameter)][0]) for parameter in RESISTANCE]
+        try:
+            resistances.append(series_resistance(*values, vds[-1], vsb[0]))
+        except SweepError as error:
+            raise SweepError(f"{device} L={length:g} W={width:g}: {error}") from None
+
+    names = [vector(device, index, parameter)
+             for index in range(len(shapes))
+             for parameter in PARAMETERS]
+    raw = [{parameter: np.empty((len(vsb), len(vds), len(vgs))) for parameter in PARAMETERS}
+           for _ in shapes]
+    run = 0
+    for body_index in range(len(vsb)):
+        for drain_index in range(len(vds)):
+            scale, columns = read_raw(work / f"{device}_{run}.raw", names)
+            if np.iscomplexobj(scale) or not np.allclose(scale, vgs, rtol=0, atol=1e-6):
+                raise SweepError(f"{device} run {run}: swept VGS differs from the grid")
+            for index in range(len(shapes)):
+                for parameter in PARAMETERS:
+                    raw[index][parameter][body_index, drain_index] = \
+                        columns[vector(device, index, parameter)]
+            run += 1
+
+    # the rawfiles are large and are read once
+    for used in work.glob(f"{device}_*.raw"):
+        used.unlink()
+    return raw, resistances, temperature, rows
 
 
 def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths=LENGTHS,
           widths=WIDTHS, vgs=VGS, vds=VDS, vsb=VSB, includes=(), work=None, log=None):
-    """Sweep devices at one corner in one ngspice run and write one table each.
+    """Sweep devices at one corner, one ngspice run each, and write one table each.
 
     header is a model header file (default: gmid.kit's for the corner); includes are read
-    before it, so a netlist given there comes first in the deck.
+    before it, so a netlist given there comes first in the deck. One deck holding all three
+    devices takes twice as long as three decks, so each device has its own.
     Returns the paths of the tables, under out/CORNER/.
     """
     for device in devices:
@@ -213,66 +317,25 @@ def sweep(corner, header=None, out=DEFAULT_ROOT, devices=tuple(DEVICES), lengths
     if not header.is_file():
         raise SweepError(f"no model header {header}")
 
-    deck_path = work / "sweep.spice"
-    deck_path.write_text(deck(devices, lengths, widths, vgs, vds, vsb, header,
-                              includes=[Path(path).resolve() for path in includes]))
-    for stale in work.glob("run_*.raw"):
-        stale.unlink()
-    kit.write_spiceinit(work)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=work,
-                            capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    (work / "sweep.log").write_text(text)
-    if result.returncode != 0:
-        first = (problems(text) or ["no error line"])[0]
-        raise SweepError(f"ngspice exited with {result.returncode} ({first}); "
-                         f"see {work / 'sweep.log'}")
-    temperature, rows = check_log(text, work, len(vds) * len(vsb), len(vgs))
-
-    # raw[device][geometry index][parameter] -> array over (vsb, vds, vgs)
+    includes = [Path(path).resolve() for path in includes]
     shapes = geometries(lengths, widths)
-    names = [vector(device, index, parameter)
-             for device in devices
-             for index in range(len(shapes))
-             for parameter in PARAMETERS]
-    raw = {device: [{parameter: np.empty((len(vsb), len(vds), len(vgs)))
-                     for parameter in PARAMETERS}
-                    for _ in shapes]
-           for device in devices}
-    run = 0
-    for body_index in range(len(vsb)):
-        for drain_index in range(len(vds)):
-            scale, columns = read_raw(work / f"run_{run}.raw", names)
-            if np.iscomplexobj(scale) or not np.allclose(scale, vgs, rtol=0, atol=1e-6):
-                raise SweepError(f"run {run}: swept VGS differs from the grid")
-            for name in names:
-                match = re.fullmatch(r"@m\.x.(\d+)\.msky130_fd_pr__(\w+)\[(\w+)\]", name)
-                index, device, parameter = int(match[1]), match[2], match[3]
-                raw[device][index][parameter][body_index, drain_index] = columns[name]
-            run += 1
-
-    # the rawfiles are large and are read once
-    for used in work.glob("run_*.raw"):
-        used.unlink()
-
     shape = (len(vsb), len(vds), len(vgs))
-    vds_grid = np.broadcast_to(np.asarray(vds)[None, :, None], shape)
-    vsb_grid = np.broadcast_to(np.asarray(vsb)[:, None, None], shape)
     written = []
     for device in devices:
+        raw, resistances, temperature, rows = run_device(device, work, header, includes,
+                                                         lengths, widths, vgs, vds, vsb)
         data = {quantity: np.empty((len(lengths), len(widths)) + shape) for quantity in QUANTITIES}
-        resistances = []
         for index, (length, width) in enumerate(shapes):
             try:
-                quantities, (rs, rd) = reduce(raw[device][index], vds_grid, vsb_grid, width)
+                quantities = reduce(raw[index], width, *resistances[index])
             except SweepError as error:
                 raise SweepError(f"{device} L={length:g} W={width:g}: {error}") from None
             for quantity in QUANTITIES:
                 data[quantity][index // len(widths), index % len(widths)] = quantities[quantity]
-            resistances.append(rs * width)
         if log is not None:
-            print(f"{device}: source resistance {min(resistances):.4g} to "
-                  f"{max(resistances):.4g} ohm um", file=log)
+            source = [rs * width for (rs, _), (_, width) in zip(resistances, shapes)]
+            print(f"{device}: source resistance {min(source):.4g} to "
+                  f"{max(source):.4g} ohm um", file=log)
         path = table_path(device, corner, out)
         write(path, device=device, corner=corner, temperature=temperature,
               axes={"l": lengths, "w": widths, "vsb": vsb, "vds": vds, "vgs": vgs}, data=data,

@@ -1,9 +1,9 @@
 """gm/ID tables: the text format written by gmid.sweep, and lookups on it."""
 
 import hashlib
-import io
 import itertools
 import math
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -35,10 +35,21 @@ def table_path(device, corner, root=None):
     return root / corner / f"{short_name(device)}.table"
 
 
-def data_lines(rows):
-    buffer = io.StringIO()
-    np.savetxt(buffer, rows, fmt="%.7g")
-    return buffer.getvalue()
+def data_lines(axes, columns):
+    """The data rows, as np.savetxt(fmt="%.7g") would write them, in half its time.
+
+    axes are the grid values in AXES order and columns the quantities' arrays over them. The
+    axis values repeat, so each is formatted once; VGS varies fastest.
+    """
+    inner = ["%.7g " % value for value in axes[-1]]
+    outer = ["%.7g %.7g %.7g %.7g " % point for point in itertools.product(*axes[:-1])]
+    fmt = " ".join(["%.7g"] * len(columns))
+    values = np.stack([np.asarray(column, dtype=float).reshape(len(outer), len(inner))
+                       for column in columns], axis=-1)
+    lines = []
+    for prefix, block in zip(outer, values.tolist()):
+        lines.extend(prefix + start + fmt % tuple(row) for start, row in zip(inner, block))
+    return "\n".join(lines) + "\n"
 
 
 def write(path, device, corner, temperature, axes, data, points):
@@ -50,8 +61,7 @@ def write(path, device, corner, temperature, axes, data, points):
     if points != count:
         raise TableError(f"{device} at {corner}: the sweep gave {points} points, "
                          f"the grid holds {count}")
-    grids = np.meshgrid(*(np.asarray(axes[name], dtype=float) for name in AXES), indexing="ij")
-    columns = [grid.ravel() for grid in grids]
+    columns = []
     for quantity in QUANTITIES:
         values = np.asarray(data[quantity], dtype=float)
         if values.shape != shape:
@@ -60,8 +70,8 @@ def write(path, device, corner, temperature, axes, data, points):
             raise TableError(f"{device} at {corner}: {quantity} is not finite everywhere")
         if quantity in LOGARITHMIC and np.any(values <= 0):
             raise TableError(f"{device} at {corner}: {quantity} is not positive everywhere")
-        columns.append(values.ravel())
-    body = data_lines(np.column_stack(columns))
+        columns.append(values)
+    body = data_lines([np.asarray(axes[name], dtype=float) for name in AXES], columns)
     digest = hashlib.sha256(body.encode()).hexdigest()
 
     header = [
@@ -189,10 +199,14 @@ class Table:
 
         count = len(columns)
         rows = None
-        try:
-            rows = np.array(" ".join(body_lines).split(), dtype=float)
-        except ValueError:
-            pass
+        # np.fromstring parses twice as fast as float() on each word, and warns where it
+        # stops short of the end
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            try:
+                rows = np.fromstring("\n".join(body_lines), sep=" ")
+            except (ValueError, DeprecationWarning):
+                pass
         if rows is None or rows.size != points * count:
             bad_line(path, body_lines, start, count)
         rows = rows.reshape(points, count)
@@ -254,30 +268,38 @@ class Table:
         return result
 
     def invert(self, curve, gm_id):
-        """Index and fraction along VGS where gm/ID falls through gm_id, weak to strong."""
+        """Index and fraction along VGS where gm/ID falls through gm_id for the last time.
+
+        pfet_01v8's gm/ID is not monotonic below threshold: at short L it falls, rises
+        again and falls (14.3, then 15.3 at L 0.15), so the first fall after the peak can lie
+        in weak inversion while the neighbouring lengths give the strong-inversion one. The
+        fall nearest strong inversion is the same one on every curve.
+        """
         if not (isinstance(gm_id, (int, float, np.floating)) and math.isfinite(gm_id) and gm_id > 0):
             raise TableError(f"gm/ID must be a positive number, not {gm_id}")
         target = math.log(gm_id)
-        peak = int(np.argmax(curve))
-        highest, lowest = math.exp(curve[peak]), math.exp(curve[-1])
-        if target > curve[peak]:
+        highest, lowest = math.exp(np.max(curve)), math.exp(curve[-1])
+        if target > np.max(curve):
             raise TableError(f"{self.device} at {self.corner}: gm/ID {gm_id:g} is above the "
                              f"largest tabulated {highest:.4g} ({self.path})")
-        for index in range(peak, curve.size - 1):
+        if target < curve[-1]:
+            raise TableError(f"{self.device} at {self.corner}: gm/ID {gm_id:g} is below the "
+                             f"smallest tabulated {lowest:.4g} at VGS={self.axes['vgs'][-1]:g} "
+                             f"({self.path})")
+        for index in range(curve.size - 2, -1, -1):
             if curve[index] >= target >= curve[index + 1]:
                 step = curve[index + 1] - curve[index]
                 fraction = 0.0 if step == 0 else (target - curve[index]) / step
                 return index, fraction
-        raise TableError(f"{self.device} at {self.corner}: gm/ID {gm_id:g} is below the "
-                         f"smallest tabulated {lowest:.4g} at VGS={self.axes['vgs'][-1]:g} "
+        raise TableError(f"{self.device} at {self.corner}: gm/ID {gm_id:g} is not crossed "
                          f"({self.path})")
 
     def lookup(self, quantity, L, vgs=None, gm_id=None, vds=0.9, vsb=0.0, w=None):
         """One quantity at L (um), VDS and VSB, and either VGS or gm/ID.
 
         quantity is vgs or one of QUANTITIES; w is the device width in um and defaults to
-        the widest in the table. Given gm/ID, the VGS is found on the side of the gm/ID peak
-        toward strong inversion.
+        the widest in the table. Given gm/ID, the VGS is the highest at which gm/ID falls
+        through it, so on the side of the gm/ID peak toward strong inversion.
         """
         if quantity != "vgs" and quantity not in QUANTITIES:
             raise TableError(f"unknown quantity {quantity!r}; known: vgs, {', '.join(QUANTITIES)}")

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from gmid.igs import MeasureError, deck, error_pct, transconductance, unity_frequency
+from gmid.igs import (MeasureError, deck, error_pct, polarity, transconductance,
+                      unity_frequency)
 from gmid.size import Sizing
 
 
@@ -76,10 +77,43 @@ def test_stage_deck(tmp_path):
     assert lines[2] == f".include {tmp_path / 'header.spice'}"
     assert "set num_threads=1" in lines
     assert "vg g 0 dc 0.603 ac 1" in lines
+    assert "vs s 0 dc 0" in lines
+    assert "vb b 0 dc 0" in lines
     assert "iload vdd d dc 2.1e-05" in lines
-    assert "vhold hold 0 dc {vdd/2}" in lines
+    assert "vhold hold 0 dc 0.9" in lines
     assert "cl d 0 1e-12" in lines
     device = next(line for line in lines if line.startswith("xm1 "))
-    assert "sky130_fd_pr__nfet_01v8_lvt w=6.1 l=0.5 nf=1" in device
+    assert device.startswith("xm1 d g s b sky130_fd_pr__nfet_01v8_lvt w=6.1 l=0.5 nf=1")
     assert "ad=1.769" in device and "ps=12.78" in device
     assert "dc vg 0.602 0.604 0.001" in lines
+
+
+def test_pfet_stage_deck_hangs_from_vdd(tmp_path):
+    sizing = Sizing(device="pfet_01v8", w=3.7, l=0.3, id=12e-6, gm=1.2e-4, gm_id=10.0,
+                    ft=1.5e9, gm_gds=40.0, vgs=1.07, vds=0.945, vsb=0.1, cdd=2e-15,
+                    cgg=8e-15, iterations=6)
+    lines = deck(sizing, tmp_path / "header.spice", 1.89, 1e-12).splitlines()
+    # the source at vdd, the gate VSG and the drain VSD below it, the bulk VSB above it
+    assert "vs vdd s dc 0" in lines
+    assert "vg g 0 dc 0.82 ac 1" in lines
+    assert "vhold hold 0 dc 0.945" in lines
+    assert "vb b 0 dc 1.99" in lines
+    assert "iload d 0 dc 1.2e-05" in lines
+    assert next(line for line in lines if line.startswith("xm1 ")).startswith(
+        "xm1 d g s b sky130_fd_pr__pfet_01v8 w=3.7 l=0.3 nf=1")
+    assert "dc vg 0.819 0.821 0.001" in lines
+
+
+def test_pfet_stage_needs_headroom(tmp_path):
+    sizing = Sizing(device="pfet_01v8", w=3.7, l=0.3, id=12e-6, gm=1.2e-4, gm_id=10.0,
+                    ft=1.5e9, gm_gds=40.0, vgs=1.7, vds=0.9, vsb=0.2, cdd=2e-15,
+                    cgg=8e-15, iterations=6)
+    with pytest.raises(MeasureError, match="do not fit"):
+        deck(sizing, tmp_path / "header.spice", 1.8, 1e-12)
+
+
+def test_polarity():
+    assert polarity("nfet_01v8_lvt") == "n"
+    assert polarity("sky130_fd_pr__pfet_01v8") == "p"
+    with pytest.raises(MeasureError, match="neither"):
+        polarity("res_high_po")

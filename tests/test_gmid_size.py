@@ -84,6 +84,32 @@ def test_width_dependent_current_density(tmp_path):
     assert sizing.w == pytest.approx(width, rel=1e-5)
 
 
+def test_current_density_rising_faster_than_width(tmp_path):
+    # ID/W = a W**1.5: the plain passes W -> gm / (gm/ID a W**1.5) swing ever wider, so
+    # only the bracket reaches W**2.5 = gm / (gm/ID a)
+    table = constant(tmp_path, id_w=0.5e-6, width_power=1.5)
+    gm_id = 12.0
+    gm = gm_id * 0.5e-6 * 4.0 ** 2.5
+    sizing = size(table, gm_id, 1.0, gm=gm, f_matter=1e6)
+    assert sizing.w == pytest.approx(4.0, rel=1e-6)
+    assert sizing.iterations < 100
+
+
+def test_step_in_current_density_gives_the_step(tmp_path):
+    # ID/W steps from 1.0 to 1.1 uA/um at 3 um, and gm/(gm/ID) = 3.15 uA has no W of its own
+    grid = dict(GRID, w=(1.0, 2.9999, 3.0, 20.0))
+    grids = np.meshgrid(*(np.array(grid[name]) for name in AXES), indexing="ij")
+    l, w, vsb, vds, vgs = grids
+    ones = np.ones(l.shape)
+    data = {"id_w": np.where(w < 3, 1e-6, 1.1e-6), "gm_id": np.exp(3.4 - 2.0 * vgs),
+            "gm_gds": 50 * ones, "gm_cgg": GM_CGG * ones, "cdd_w": CDD_W * ones,
+            "cgg_w": CGG_W * ones, "vth": 0.4 * ones, "vdsat": 0.1 * ones}
+    path = write(tmp_path / "step.table", device="nfet_01v8", corner="typical", temperature=27,
+                 axes=grid, data=data, points=l.size)
+    sizing = size(Table.read(path), 10.0, 1.0, gm=3.15e-5, f_matter=1e6)
+    assert 2.9999 <= sizing.w <= 3.0
+
+
 def test_wider_than_the_table_uses_the_widest(tmp_path):
     table = constant(tmp_path, id_w=0.5e-6, width_power=0.2)
     sizing = size(table, 12.0, 1.0, gm=1e-3, f_matter=1e6)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from gmid.sweep import SweepError, deck, read_raw, reduce, vector
+from gmid.sweep import (PARAMETERS, RESISTANCE, SweepError, bracket, check_log, deck,
+                        read_raw, reduce, series_resistance, vector)
 
 
 def rawfile(path, names, rows, complex_data=False, cut=0):
@@ -73,8 +74,43 @@ def test_deck_order_and_grid(tmp_path):
     assert devices[3].startswith("xl3 dn gn 0 bn sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1")
     assert devices[4].startswith("xp0 dp gp 0 bp sky130_fd_pr__pfet_01v8 w=1 l=0.5")
     assert sum(line.startswith("dc vgn 0 1 0.5") for line in lines) == 4
-    assert sum(line.startswith("write run_") for line in lines) == 4
+    assert sum(line.startswith("write run_") for line in lines) == 5
     assert "alter vbp dc=0.4" in lines and "alter vbn dc=-0.4" in lines
+
+
+def test_deck_saves_the_resistance_once(tmp_path):
+    lines = deck(["nfet_01v8"], (0.5,), (1.0, 10.0), (0.0, 0.5, 1.0), (0.3, 0.9), (0.0, 0.4),
+                 tmp_path / "header.spice").splitlines()
+    op = lines.index("op")
+    # the strongest bias: the first VSB, the last VDS and VGS
+    assert lines[op - 4:op] == ["alter vbn dc=-0", "alter vbp dc=0", "alter vdn dc=0.9",
+                                "alter vgn dc=1"]
+    assert lines[op + 1:op + 4] == ["write run_op.raw", "destroy all", "delete all"]
+    before = " ".join(line for line in lines[:op] if line.startswith("save "))
+    after = " ".join(line for line in lines[op:] if line.startswith("save "))
+    assert before.count("@m.") == 2 * len(RESISTANCE) and "[vbs]" in before
+    assert after.count("@m.") == 2 * len(PARAMETERS) and "[vbs]" not in after
+    assert op < lines.index("dc vgn 0 1 0.5")
+
+
+def test_log_check_wants_the_operating_point_and_every_sweep(tmp_path):
+    rows = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : {}\n"
+    text = rows.format(1) + rows.format(73) * 2
+    assert check_log(text, tmp_path / "x.log", 2, 73) == (27.0, 146)
+    with pytest.raises(SweepError, match="one operating point and 3 sweeps"):
+        check_log(text, tmp_path / "x.log", 3, 73)
+    with pytest.raises(SweepError, match="ngspice gave"):
+        check_log(rows.format(73) * 2, tmp_path / "x.log", 2, 73)
+
+
+def test_bracket():
+    grid = (0.15, 0.18, 0.25, 0.5)
+    assert bracket(0.2, grid) == (0.18, 0.25)
+    assert bracket(0.18, grid) == (0.18, 0.25)
+    assert bracket(0.5, grid) == (0.25, 0.5)
+    assert bracket(0.15, grid) == (0.15, 0.18)
+    with pytest.raises(SweepError, match="outside the grid"):
+        bracket(0.1, grid)
 
 
 def test_reduce_refers_gm_to_the_terminals():
@@ -84,16 +120,18 @@ def test_reduce_refers_gm_to_the_terminals():
         "cgdo": 1e-15, "cgbo": 0.5e-15, "cdd": 2e-15, "capbd": 3e-15, "vth": 0.4,
         "vdsat": 0.1}.items()}
     # 10 ohm in the source and 20 ohm in the drain
-    raw["vbs"] = np.full(shape, -1e-3)
-    raw["vds"] = np.full(shape, 0.9 - 3e-3)
-    vds = np.full(shape, 0.9)
-    vsb = np.zeros(shape)
-    quantities, (rs, rd) = reduce(raw, vds, vsb, 2.0)
+    rs, rd = series_resistance(1e-4, -1e-3, 0.9 - 3e-3, 0.9, 0.0)
     assert rs == pytest.approx(10.0)
     assert rd == pytest.approx(20.0)
+    quantities = reduce(raw, 2.0, rs, rd)
     gm = 1e-3 / (1 + (1e-3 + 2e-4 + 1e-5) * 10 + 1e-5 * 20)
     assert quantities["gm_id"][0, 0, 0] == pytest.approx(gm / 1e-4, rel=1e-9)
     assert quantities["id_w"][0, 0, 0] == pytest.approx(0.5e-4)
     assert quantities["cdd_w"][0, 0, 0] == pytest.approx(3e-15)
     assert quantities["cgg_w"][0, 0, 0] == pytest.approx(6.25e-15)
     assert quantities["gm_gds"][0, 0, 0] == pytest.approx(100.0)
+
+
+def test_series_resistance_needs_current():
+    with pytest.raises(SweepError, match="drain current"):
+        series_resistance(0.0, 0.0, 0.9, 0.9, 0.0)
