@@ -82,7 +82,8 @@ def summary(rows):
 
 
 def write(out, title, command, runs, bench, columns):
-    lines = [title, "=" * len(title), "", "Made by::", "", f"    {command}", ""]
+    lines = [title, "=" * len(title), "", "Written by records/write.py from the command logs of the runs made by::",
+             "", f"    {command}", ""]
     for label, folder in runs:
         rows = samples(Path(folder), bench)
         lines += [label, "-" * len(label), "", summary(rows), "", table(rows, columns)]
@@ -101,7 +102,7 @@ def literal(path):
 
 def write_logs(out, title, intro, runs):
     """A record of runs given as LABEL=COMMAND=FILE: each command and what it left in FILE."""
-    lines = [title, "=" * len(title), "", intro, ""]
+    lines = [title, "=" * len(title), "", intro, "", "Written by records/crossings.py from the runs' output.", ""]
     for label, command, path in runs:
         lines += [label, "-" * len(label), "", "Made by::", "", f"    {command}", "", literal(path)]
     Path(out).write_text("\n".join(lines) + "\n")
