@@ -36,8 +36,9 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - The DAC reference mixes the beta multiplier's PTAT current with a VGS/R current.
      - Exists outside signoff: benches/blocks/bias_measure.py gives Iu/gm1 within 0.996 to
        1.029 of its 27 C value in its runs at the three corners. Exists: the offset row at slow_cold and
-       fast_hot. Not yet: a row on the macro's bit weights at -20 and 110 C, and the crossing
-       ff, 110 C, 1.71 V.
+       fast_hot; bench dac_drift and row dac_drift (the macro's full-scale weight at -20 and
+       110 C within 10% of 27 C at each corner); the crossing ff, 110 C, 1.71 V in
+       doc/crossings.rst.
    * - DR3
      - The DAC's effect is larger while chopping than held, so a code from held weights
        over-corrects.
@@ -56,9 +57,10 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - The switched gate capacitance lowers the running bandwidth below the held one.
      - moderate
      - The settling row is taken running. The running noise gain measured larger than
-       planned, so the Miller capacitors were cut to 1.1 pF.
-     - Exists: bench step at every corner (1.01 us at slow_cold in the signoff run). Not yet: the running
-       1 MHz sine for the datasheet.
+       planned, and its cause was removed later (DR15).
+     - Exists: bench step at every corner (0.50 us at slow_cold in the signoff run); bench
+       sine gives the running gain at 1 MHz at every corner. Not yet: the datasheet's running
+       sine curve.
    * - DR6
      - Break-before-make at the folding chopper drives the folding sources out of saturation
        at every edge.
@@ -83,7 +85,9 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - The R C product spans -28% to +36% at the crossings of passives against transistors.
      - moderate
      - Poles, bandwidth and ripple are budgeted over that range.
-     - Not yet: the crossing runs (pending crossings).
+     - Exists outside CI: make crossings runs the ac, sine, loop and trim benches at ff with
+       res and cap high at 110 C and 1.71 V and at ss with res and cap low at -20 C and
+       1.89 V (doc/crossings.rst; running bandwidth 1.28 MHz and worst ripple 8.4 mV there).
    * - DR10
      - The runs add to more CPU time than CI allows.
      - moderate
@@ -95,16 +99,17 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - moderate
      - At each corner it is the final run's offset less the DAC's contribution from the
        zero-current point 31.5, from held bit weights at that corner.
-     - Exists: bench trim, row offset_untrimmed. Not yet: the check against codes 31 and 32
-       at fast_hot (pending dr11-untrimmed-check).
+     - Exists: bench trim, row offset_untrimmed; bench trim_check and row untrimmed_check,
+       which compare it at fast_hot on two samples with running transients at codes 31 and 32
+       (within 30 uV).
    * - DR12
      - A worst DC gain of 76 dB gives more gain error than the split allowed.
      - moderate
      - At least 80 dB of loop gain at +-0.4 V a side.
      - Exists: bench ac takes the gain error with the outputs at rest and at +-0.4 V a side;
-       bench loop prints loop_gain_dm_db at rest (80 dB at typical but 75.5 dB at
-       fast_hot in the signoff run, so the fix's 80 dB is missed there and is listed in
-       signoff/pending). The loop gain at +-0.4 V a side is not printed yet.
+       bench loop prints the loop gain at +-0.4 V a side, and row loop_gain_swing holds it to
+       80 dB at every corner (the cascodes and second stages were lengthened for it,
+       doc/failures.rst).
    * - DR13
      - The mismatch draw follows the order of instances, so trim and final decks could differ.
      - moderate
@@ -195,8 +200,9 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
        offset. At 1.89 V with a 0.8 V common mode that is 72 uV, 182 uV in all.
      - serious
      - Each 20 kohm input resistor is a 4 by 4 array of 20 kohm units.
-     - Exists: bench cmrr, 8 samples (row cmrr, stretch). Not yet: the trimmed offset at both
-       opposite pairings of supply and common mode (pending crossings).
+     - Exists: bench cmrr, 8 samples (row cmrr, stretch). Exists outside CI: the trimmed
+       offset at both opposite pairings of supply and common mode, 8 samples each, at most
+       43 uV (doc/crossings.rst).
    * - SR2
      - A clock duty error turns the chopped offset into DC offset (Vos x (2D - 1)), and no
        tolerance was set.

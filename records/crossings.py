@@ -5,10 +5,9 @@ working there shows in the record.
 """
 
 import subprocess
-import sys
 from pathlib import Path
 
-from records.write import RecordError, write_logs
+from records.write import RecordError, run, write_logs
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "crossings"
@@ -81,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -126,9 +126,14 @@ def main(argv=None):
     write(args.out, args.title, args.command, runs, args.bench, args.columns.split(","))
 
 
-if __name__ == "__main__":
+def run(main):
+    """A writer's entry: a record error becomes a message and exit status 1."""
     try:
         main()
     except (RecordError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -82,11 +82,14 @@ ngspice 45) shared with two other long runs, so every core was loaded about twic
 gm/ID tables and the tests add about 12 CPU minutes. .ci/run prints the total and fails above
 200 CPU minutes, which keeps a 2-core run inside CI's 120-minute limit.
 
-The records outside CI (doc/yield.rst, doc/crossings.rst) were made on commit 0797e1d, whose
-circuit differs from the one above only in the PMOS cascode bias diode (5 um against 4.5 um).
-The yield run met the offset, offset_duty and code-margin limits on all 72 samples (worst
-trimmed offset 107 uV at slow_cold_high_cm), but one sample of 24 at fast_hot had 13.8 mV of
-ripple, which stands in signoff/pending.
+The records outside CI (doc/yield.rst, doc/crossings.rst) were made with the circuit of commit
+0797e1d, which differs from the one above only in the PMOS cascode bias diode (5 um against
+4.5 um). The yield run met the offset, offset_duty and code-margin limits on all 72 samples
+(worst trimmed offset 107 uV at slow_cold_high_cm), but one sample of 24 at fast_hot had
+13.8 mV of ripple, which stands in signoff/pending. Every block bench passed at every crossing,
+and every row printed there was met, with a running bandwidth of 1.28 MHz with the passives
+slow against fast transistors and a worst ripple of 8.4 mV with the passives fast against slow
+ones.
 
 ## Pins
 
