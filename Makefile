@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNERS := typical slow_cold slow_cold_high_cm fast_hot
 CONFIG := signoff/thumbtrim.toml
 
-.PHONY: all tables test sim sizing blocks signoff yield crossings clean
+.PHONY: all tables layout test sim sizing blocks signoff yield crossings clean
 
 all: tables test sim
 
@@ -10,6 +10,12 @@ tables: $(foreach corner,$(CORNERS),build/gmid/$(corner)/pfet_01v8.table)
 
 build/gmid/%/pfet_01v8.table: gmid/sweep.py gmid/table.py gmid/kit.py
 	$(PYTHON) -m gmid.sweep --corner $*
+
+# the drawn ota core; GDS is built, never committed
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	$(PYTHON) layout/ota.py --out $@
 
 test: tables
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +36,8 @@ blocks: tables
 		$(PYTHON) benches/blocks/trim_dac_measure.py --corner $$corner || exit 1; \
 	done
 
-signoff: tables
+signoff: tables layout
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
 # trim yield outside CI: 24 samples at the corners farthest from the trim condition

@@ -58,19 +58,19 @@ xso3p folda po2b dacn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xso4n foldb po2 dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xso4p foldb po2b dacp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pmos cascodes, 25 uA a side, dac injected at their sources
-xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm/ID 13, L 0.35, 25 uA, longer than the bias diode for loop gain at 110 C
-xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=19 l=0.35 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ gm/ID 13, L 0.35, 25 uA
+* pmos cascodes, 29 uA a side, dac injected at their sources
+xm5 o1a nbpcr dacp vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gm/ID 13, L 0.5, 29 uA, L 0.5 for loop gain at +-0.4 V a side and 110 C
+xm6 o1b nbpcr dacn vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gm/ID 13, L 0.5, 29 uA
 
-* nmos cascodes and sinks, 10 of 26 uA under cmfb
+* nmos cascodes and sinks, 10 of 29 uA under cmfb
 * the sinks follow the output chopper, so their mismatch is not chopped and sets the
 * untrimmed offset; L 4 keeps it near 0.3 mV at the shunt
-xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 15.5, L 1, 25 uA
-xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=17 l=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ gm/ID 15.5, L 1, 25 uA
-xm9 sna nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
-xm10 snb nbs vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ gm/ID 12.5, L 4, 16 uA
-xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
-xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
+xm7 o1a pbc sna vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 15.5, L 1, 29 uA
+xm8 o1b pbc snb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/ID 15.5, L 1, 29 uA
+xm9 sna nbs vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ gm/ID 12.5, L 4, 19 uA, twice the nbs diode
+xm10 snb nbs vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ gm/ID 12.5, L 4, 19 uA
+xm11 sna cmi vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/ID 12.5, L 2, 10 uA, as the cmo diode
+xm12 snb cmi vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/ID 12.5, L 2, 10 uA
 
 * second stages, 112 uA a side
 xm13 outp o1a vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ gm/ID 12, L 1, 112 uA, sets the second pole, L 1 for loop gain at +-0.4 V a side
@@ -94,26 +94,17 @@ xcsb outn cms sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF
 xrra vdd cmr vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
 xrrb cmr vss vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
 
-* cmfb amplifier, degenerated lvt pair, pmos loads mirrored into the cmo diode
+* cmfb amplifier, lvt pair, pmos loads mirrored into the cmo diode; no degeneration, so that
+* its tail keeps its drain voltage at ss and -20 C (with 56 mV of degeneration it fell to
+* 15 of 20 uA there and moved the output common mode 0.1 V)
 * L 0.35 loads: |vth| nears 1 V from L 0.5 up and would starve the pair, while
 * L 0.15 leaves the cmo mirror off by 2x through its unequal vsd
 xm17 cmt ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 12.5, L 1, 20 uA
-xrca cmsa cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm, pair gm/ID 15 down to 8
-xrcb cmra cmt vss sky130_fd_pr__res_high_po_0p69 l=11 $ 5.6 kohm
-xm18 cmds cms cmsa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
-xm19 cmdr cmr cmra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
+xm18 cmds cms cmt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
+xm19 cmdr cmr cmt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 13, L 1, 10 uA
 xm20 cmds cmds vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
 xm21 cmdr cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
 xm22 cmo cmdr vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ gm/ID 15, L 0.35, 10 uA
-xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 12.5, L 4, 10 uA
+xm23 cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ gm/ID 12.5, L 2, 10 uA; L 2, not 4, keeps the cmo pole (sinks and diode gates) past 40 MHz, for the cmfb phase margin
 
-* wire estimates
-cw1 gp vss 10f
-cw2 gn vss 10f
-cw3 folda vss 10f
-cw4 foldb vss 10f
-cw5 o1a vss 10f
-cw6 o1b vss 10f
-cw7 outp vss 20f
-cw8 outn vss 20f
 .ends ota

@@ -58,15 +58,18 @@ xdac vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 trim5 dacp dacn trim_dac
 xota vdd vss sump sumn oap oan dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib_ota cmo cmi ota
 
 * input and feedback resistors
-* the ota's side a (oap) follows sumn, so each feedback resistor crosses over
+* the ota's side a (oap) rises with sump, so each feedback resistor crosses over to the other side
 xrinp inp sump vss rin_array
 xrinn inn sumn vss rin_array
 xrfp sump lan vss rf_string
 xrfn sumn lap vss rf_string
 
-* rf cf equals rin times the summing-node capacitance (0.7 pF of pair gate)
-xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 15 fF
-xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 15 fF
+* cf 35 fF puts the rf cf pole near 11 MHz, which lowers the noise gain that carries the
+* chopped offset to the outputs at 10 MHz; against 15 fF, with the ota extracted: 13% less
+* ripple in the worst sample at fast_hot, 5% less running bandwidth at slow_cold_high_cm, and
+* the differential phase margin at fast_hot up from 79 to 87 degrees
+xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 35 fF
+xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 35 fF
 
 * ripple filter, two rc sections: 6.4 kohm into 4.1 pF, then 13 kohm into the 3 pF pin load
 * the same mim as one 10 kohm section, with 10 MHz attenuated 1.3 and 30 MHz 2.8 times more

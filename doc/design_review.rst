@@ -7,8 +7,9 @@ findings of the first review, SR1 to SR3 the cases of a second review of the pla
 specification, DR15 to DR25 the findings of the review of the first build, and RC1 to RC5 the
 findings of the review of the running-mode change that followed from them. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
-those of signoff/thumbtrim.toml. Every figure is from a schematic simulation (nothing is
-drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/run.
+those of signoff/thumbtrim.toml. Every figure is from a schematic simulation, made before the
+ota was drawn, unless its row says otherwise, and "the signoff run" is the run of
+signoff/thumbtrim.toml in .ci/run.
 
 .. list-table::
    :header-rows: 1
@@ -152,8 +153,11 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
      - The cause is the regenerative inner common-mode loop through the tail, which makes
        gmin and source stepping follow a branch that ends. The fallback's state was shown to
        be the only operating point, and no circuit change was kept (doc/failures.rst).
-     - Exists: the note in doc/failures.rst, with its block runs. Not yet: a bench check
-       that plain Newton iteration converges from the fallback's state.
+     - Exists: the note in doc/failures.rst, with its block runs; the trim bench takes one
+       operating point at each condition and starts every later one by plain Newton
+       iteration from its nodeset, prints how many still needed the fallback, and a test
+       (tests/test_trim.py) checks that none does at typical. Not yet: the same in the ac,
+       loop, step and noise benches.
    * - DR19
      - The gm/ID tool lost accuracy between short grid lengths and never checked pfet_01v8.
      - moderate
@@ -181,8 +185,10 @@ drawn yet), and "the signoff run" is the run of signoff/thumbtrim.toml in .ci/ru
    * - DR23
      - A circuit fault in the drawn ota's schematic only breaks lvs.
      - moderate
-     - The circuit faults go into cells that stay schematic.
-     - Not yet: no planted faults (pending faults).
+     - The circuit faults go into cells that stay schematic. The layout's own fault is a patch
+       to the drawing script (a crossed gate wire in the input chopper), caught by lvs.
+     - Exists: the fault crossed_chopper_gate of signoff/ota.toml. Not yet: the two circuit
+       faults (pending faults).
    * - DR24
      - A model's running terms taken from the charge-transfer formula.
      - moderate

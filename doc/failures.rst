@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each note gives what was seen, its cause and the fix. Every figure is from a schematic
-simulation with the kit's SKY130 models (no layout is extracted yet), and each note names the
-run that gave it.
+Each note gives what was seen, its cause and the fix. Every figure is from a simulation with
+the kit's SKY130 models, and each note names the run that gave it and says whether the ota in
+it was the schematic or the extracted layout. Notes before the ota was drawn are schematic.
 
 Output common mode stuck at 1.07 V
 ----------------------------------
@@ -244,3 +244,99 @@ at each corner). In a wider check of lookups at 5 mV steps, 40 of about 33,000 s
 in gm/ID, all at L 0.26 um or shorter and mostly at widths of 0.5 to 1.25 um (worst 3.7%,
 nfet_01v8 at W 0.5 at slow_cold), with fu within 8.3%. The tables take about 2 CPU minutes a
 corner to build, against 23 s before.
+
+Trim bench reading threshold draws by schematic device names
+------------------------------------------------------------
+
+The trim bench checks that every run of a sample draws the same mismatch, by reading the
+threshold draw of three devices of the ota (delvto) in each run. It named them by their
+schematic instances (xm1a, xm2b, xm3). With the ota extracted, its instances are numbered by
+the extraction (x20 and so on), so those names no longer exist in the netlist. The bench now
+reads the ota's subcircuit from the netlist it is given and takes the first and last
+nfet_01v8_lvt and the first pfet_01v8 instance there, so the same check serves the schematic
+and the extracted cell, and it stops with an error if the subcircuit or either model is
+missing (tests/test_trim.py).
+
+CMFB tail starved by its degeneration at slow_cold
+--------------------------------------------------
+
+The CMFB pair had 5.6 kohm of res_high_po degeneration in each source, which drops about
+56 mV at 10 uA. With the extracted ota at slow_cold, the tail (xm17, W 8 L 1 at 20 uA) lost
+its drain voltage and carried about 15 of its 20 uA, and the output common mode moved by
+about 0.1 V. These figures are from the operating point of a scratch function-bench run at
+slow_cold whose log was not kept. The degeneration was there to lower the pair's gm/ID from
+15 to 8; it was removed, and the CMFB loop's phase margin was held instead by the shorter
+cmo diode and CMFB sinks below. The loop bench on the extracted ota now gives 63.1 to
+66.9 degrees over the four corners (signoff sim, one run at each corner).
+
+CMFB sinks at L 4 slowing the cmo node
+--------------------------------------
+
+The CMFB share of the sinks (xm11, xm12) and the cmo diode (xm23) were L 4, W 14, for matching
+with the fixed sinks. Their gate capacitance, with the drawn cell's wiring on cmo, sets the
+pole of the cmo node inside the CMFB loop, whose crossing is 4 to 7 MHz. They are now W 6.5
+L 2 at the same 10 uA. The diode drives three equal gates, so the pole lies near a third of
+its fT before wiring: sizing/ota.py gives fT 0.066 GHz at L 4 (the sink reference) and
+0.264 GHz at L 2, so the pole moved from about 22 MHz to about 88 MHz. The CMFB sinks carry only a third of each side's sink current, so their
+mismatch weighs less than the fixed sinks', which stay L 4. The phase margin before the
+change, on the extracted ota, is not kept; after it, the loop bench gives the figures of the
+note above.
+
+Loop gain at +-0.4 V a side with little margin at 110 C
+-------------------------------------------------------
+
+Before the ota was drawn, the loop bench gave 80.9 dB of loop gain at +-0.4 V a side at
+fast_hot against the 80 dB row (schematic, the CI run of commit c3d1d3b), too little to absorb
+the drawn cell's parasitics. The PMOS cascodes (xm5, xm6) went from W 19 L 0.35 at 25 uA to
+W 30 L 0.5 at 29 uA, with the NMOS cascodes and fixed sinks carrying the extra current. The
+loop bench on the extracted ota gives 83.8 dB at fast_hot and 86.4 to 87.0 dB at the other
+corners (signoff sim, one run at each corner).
+
+Trim bench over the CPU budget with the ota extracted
+-----------------------------------------------------
+
+With the ota extracted (204 devices and 682 coupling capacitors against 63 devices), the trim
+bench took 33.6 CPU minutes for 8 samples at typical and 43.3 to 44.9 at the other corners
+(signoff sim at each corner, one process each), which with the other benches put CI near
+its 200 CPU-minute limit. Timing one sample's decks showed where it went: each held
+operating point took about 9 s and each running transient about 33 s, of which about 8 s
+was its operating point, and a sample at a corner other than typical has 19 operating
+points. Each was found anew by the ladder that the transient-fallback note above describes.
+
+The bench now takes one operating point at each condition of a sample (the trim condition,
+and the corner where it differs), writes its node voltages, and includes them as a nodeset
+in every later deck at that condition. The trim DAC's nodes and the trim pins are left out,
+because they follow the code. Plain Newton iteration then converges from the nodeset at
+every code in most samples: the same runs gave 0 to 2 operating points by the fallback a
+sample at typical, slow_cold and slow_cold_high_cm, where there had been 11 to 19. At fast_hot
+(a run of six samples, stopped when the circuit changed) one sample still needed the fallback
+at all 10 operating points of the trim condition, so Newton did not converge from that
+sample's nodeset; the bench accepts the fallback there as before. The trim bench took 20.6 CPU minutes at typical and 22.8 to 22.9 at
+slow_cold and slow_cold_high_cm, and its figures moved by little, because every operating
+point is now Newton's solution rather than the fallback's state (worst trimmed offset
+22.3 against 22.9 uV at typical, 87.9 against 87.0 uV at slow_cold, 126.8 against 127.6 uV
+at slow_cold_high_cm).
+
+Ripple over its row at fast_hot with the ota extracted
+------------------------------------------------------
+
+The trim bench at fast_hot with the ota extracted gave 10.57 mV of ripple in sample 7
+against the 10 mV row, with 5.2 mV of the 10 MHz fundamental and less than 0.1 mV at each
+harmonic (one transient of that sample, read over whole periods). Sample 7 has the largest
+held offset of the eight (-3.02 mV, held bench at typical; sigma 1.42 mV). Ripple and
+running bandwidth trade against each other here, since both scale with the loop's gain-
+bandwidth, and the bandwidth after the filter was 1.21 MHz at slow_cold_high_cm (sine
+bench), near the 1.2 MHz that the plan budgets. Each lever was run on that sample's final
+deck at fast_hot, and the bandwidth by the sine bench at slow_cold_high_cm:
+
+- a third RC section (13 kohm split in two around 1.9 pF): 8.17 mV, 1.064 MHz;
+- the first filter capacitor from 4.1 to 5 pF: 9.23 mV;
+- Cf from 15 to 50 fF: 8.53 mV, 1.109 MHz; to 75 fF: 7.31 mV, 1.043 MHz;
+- Cf at 35 fF: 9.17 mV, 1.150 MHz, with the differential phase margin at fast_hot up from
+  79.0 to 86.8 degrees (loop bench) and settling at slow_cold_high_cm 0.60 us (step bench).
+
+Cf does the most for the bandwidth it costs, because the Rf Cf pole lowers the noise gain
+that carries the chopped offset to the outputs at 10 MHz, and its phase lead raises the
+margin. Cf is now 35 fF. The lever that removes the trade rather than moving along it, a
+bias whose gain-bandwidth does not follow R C over the corners, is an architecture change
+and is not built.

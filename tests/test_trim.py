@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import pytest
@@ -111,7 +110,34 @@ def test_draws_must_match(tmp_path, order):
         sample.check_draws()
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+EXTRACTED = """* ota, extracted
+.subckt ota vdd vss sump sumn
+X0 outp pb vdd vdd sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=3
+X7 a b vss sky130_fd_pr__res_high_po_0p69 l=42
+X20 tail gp folda vss sky130_fd_pr__nfet_01v8_lvt ad=1.2 pd=8.8 as=1.2 ps=8.8 w=8.5 l=1
+X42 gp ph2 sumn vss
++ sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+.ends
+"""
+
+
+def test_draw_devices_of_schematic_and_extracted_ota():
+    root = Path(__file__).resolve().parents[1]
+    first, last, pmos = bench.draw_devices((root / "cells" / "ota.spice").read_text())
+    assert first.startswith("xota.xm") or first.startswith("xota.xs")
+    assert first.endswith(".msky130_fd_pr__nfet_01v8_lvt") and pmos.endswith(".msky130_fd_pr__pfet_01v8")
+    assert bench.draw_devices(EXTRACTED) == ("xota.x20.msky130_fd_pr__nfet_01v8_lvt",
+                                             "xota.x42.msky130_fd_pr__nfet_01v8_lvt",
+                                             "xota.x0.msky130_fd_pr__pfet_01v8")
+
+
+@pytest.mark.parametrize("text", [EXTRACTED.replace(".subckt ota", ".subckt other"),
+                                  EXTRACTED.replace("nfet_01v8_lvt", "nfet_01v8")])
+def test_draw_devices_need_the_ota_and_its_models(text):
+    with pytest.raises(bench.BenchError):
+        bench.draw_devices(text)
+
+
 def test_same_draw_at_trim_and_corner(tmp_path):
     root = Path(__file__).resolve().parents[1]
     netlist = tmp_path / "cells.spice"
@@ -146,3 +172,47 @@ def test_carry_nonlinearity_of_a_dead_dac():
     from trim.bench import BenchError, carry_nonlinearity
     with pytest.raises(BenchError):
         carry_nonlinearity((0.0,) * 6)
+
+
+NODE_VOLTAGES = """* Intermediate Transient Solution
+* Circuit: thumbtrim trim: trim_op
+* Recorded at simulation time: 0
+.ic v(vdd) = 1.8
+.ic v(t3) = 0
+.ic v(trim3) = -2.6e-06
+.ic v(xdut.xcore.xdac.sel0) = -4.9e-07
+.ic v(xdut.xcore.xota.cmo) = 0.702
+.ic v(xdut.xcore.xdacbias) = 0.5
+"""
+
+
+def test_nodeset_leaves_out_the_code_nodes():
+    lines = bench.nodeset(NODE_VOLTAGES).splitlines()
+    assert lines == [".nodeset v(vdd)=1.8", ".nodeset v(xdut.xcore.xota.cmo)=0.702",
+                     ".nodeset v(xdut.xcore.xdacbias)=0.5"]
+
+
+@pytest.mark.parametrize("text", ["", "* only a comment\n", ".ic v(trim0) = 0\n.ic v(t0) = 0\n",
+                                  NODE_VOLTAGES + ".ic v(a) = one\n", NODE_VOLTAGES + "v(a) = 1\n",
+                                  NODE_VOLTAGES.replace(".ic v(vdd) = 1.8", ".ic i(vdd) = 1.8")])
+def test_nodeset_of_missing_or_garbled_voltages(text):
+    with pytest.raises(bench.BenchError):
+        bench.nodeset(text)
+
+
+def test_starting_point_spares_the_transient_fallback(tmp_path):
+    # from the starting point's nodeset, an operating point at another code converges without
+    # the transient fallback
+    root = Path(__file__).resolve().parents[1]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((root / "cells" / f"{cell}.spice").read_text() for cell in bench.LEAVES))
+    header = tmp_path / "header.spice"
+    header.write_text(kit.header("typical", mismatch=True, seed=3))
+    sample = bench.Sample(header, netlist, tmp_path)
+    sample.starting_point(bench.TRIM_CONDITION)
+    text = sample.nodesets[bench.TRIM_CONDITION].read_text()
+    assert "v(outp)=" in text and "v(trim5)" not in text and ".xdac." not in text
+    before = sample.fallbacks
+    sample.simulate("code_45", bench.TRIM_CONDITION, bench.code_params(45), "op")
+    assert sample.fallbacks == before
+    sample.check_draws()

@@ -32,9 +32,13 @@ FIRST_SCALE = 1.5
 LEVER = 8
 HELD_LIMIT = 0.2
 
-# devices whose threshold draw is compared between runs
-DRAWS = ("xota.xm1a.msky130_fd_pr__nfet_01v8_lvt", "xota.xm2b.msky130_fd_pr__nfet_01v8_lvt",
-         "xota.xm3.msky130_fd_pr__pfet_01v8")
+# models whose threshold draws, taken in the ota, are compared between runs: the first and last
+# input-pair device and the first pmos (names come from the netlist, schematic or extracted)
+DRAW_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+
+# nodes that follow the trim code: the trim sources and pins, and the DAC inside the core; a
+# nodeset taken at one code would hold them at the wrong logic level at another
+CODE_NODES = re.compile(r"(t[0-5]|trim[0-5]|xdut\.xcore\.xdac\..+)", re.I)
 
 
 class BenchError(RuntimeError):
@@ -97,9 +101,57 @@ def environment():
     absent = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
     if absent:
         raise BenchError(f"{netlist} lacks the cells {', '.join(absent)}")
+    draw_devices(text)
     corner = Condition(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                        vcm=float(os.environ["SIGNOFF_VCM"]))
     return Path(os.environ["SIGNOFF_HEADER"]), netlist, Path(os.environ["SIGNOFF_DIR"]), corner
+
+
+def draw_devices(text, cell="ota"):
+    """Paths, below the core, of the devices whose threshold draws are compared between runs.
+
+    The ota's instances are read from its subcircuit in the netlist, so the same choice serves
+    the schematic (xm1a ...) and the extracted cell (x20 ...).
+    """
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends\b", text, re.M | re.I | re.S)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    found = {model: [] for model in DRAW_MODELS}
+    for line in re.sub(r"\n\+", " ", match.group(0)).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("x"):
+            continue
+        model = next((field for field in fields[1:] if "=" not in field and field.lower() in found), None)
+        if model:
+            found[model.lower()].append(fields[0].lower())
+    empty = [model for model, names in found.items() if not names]
+    if empty:
+        raise BenchError(f"the subcircuit {cell} has no instance of {', '.join(empty)}")
+    lvt, pmos = (found[model] for model in DRAW_MODELS)
+    return (f"x{cell}.{lvt[0]}.m{DRAW_MODELS[0]}", f"x{cell}.{lvt[-1]}.m{DRAW_MODELS[0]}",
+            f"x{cell}.{pmos[0]}.m{DRAW_MODELS[1]}")
+
+
+def nodeset(text):
+    """.nodeset lines from the node voltages that ngspice's wrnodev writes, less CODE_NODES."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", stripped, re.I)
+        if not match:
+            raise BenchError(f"unread line in the node voltages: {stripped!r}")
+        node, value = match.groups()
+        try:
+            float(value)
+        except ValueError:
+            raise BenchError(f"unread voltage in the node voltages: {stripped!r}") from None
+        if not CODE_NODES.fullmatch(node):
+            lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise BenchError("the node voltages name no node outside the trim code's")
+    return "\n".join(lines) + "\n"
 
 
 def header_at(text, condition):
@@ -144,15 +196,37 @@ class Sample:
         self.folder = folder / "trim"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.top = top_cells()
+        self.devices = draw_devices(Path(netlist).read_text())
         self.draws = {}
         self.runs = 0
         self.transients = 0
         self.fallbacks = 0
+        self.nodesets = {}
+
+    def starting_point(self, condition):
+        """A nodeset for every later deck at the condition, from one operating point there.
+
+        Without it each operating point of the macro at typical and slow_cold fails gmin and
+        source stepping and ends in ngspice's transient fallback (doc/failures.rst), which took
+        about half of the bench's time with the ota extracted and leaves the bias cell's CTAT
+        branch short of settled. Plain Newton iteration starts from the nodeset instead; an
+        operating point that still needs the fallback is counted in the bench's last log line."""
+        if condition in self.nodesets:
+            return
+        name = "trim_op" if condition == TRIM_CONDITION else "final_op"
+        self.simulate(name, condition, code_params(0, inject=self.inject), f"op\nwrnodev {name}_nodes.txt")
+        path = self.folder / f"{name}.nodeset"
+        try:
+            text = (self.folder / f"{name}_nodes.txt").read_text()
+        except OSError as error:
+            raise BenchError(f"{name}: ngspice wrote no node voltages ({error})") from None
+        path.write_text(nodeset(text))
+        self.nodesets[condition] = path
 
     def deck(self, name, condition, params, control):
         draw_lets = "\n".join(f"let draw{index} = @m.xdut.xcore.{device}[delvto]"
-                              for index, device in enumerate(DRAWS))
-        draw_names = " ".join(f"draw{index}" for index in range(len(DRAWS)))
+                              for index, device in enumerate(self.devices))
+        draw_names = " ".join(f"draw{index}" for index in range(len(self.devices)))
         text = "\n".join([
             f"thumbtrim trim: {name}",
             header_at(self.header, condition),
@@ -160,6 +234,7 @@ class Sample:
             self.top,
             params,
             CIRCUIT,
+            f".include {self.nodesets[condition]}" if condition in self.nodesets else "",
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -192,13 +267,15 @@ class Sample:
         found = [failure for failure in failures if failure in text.lower()]
         if found:
             raise BenchError(f"{log}: the simulation did not converge ({found[0]})")
-        draws = read(self.folder / f"{name}_draw.txt", [f"draw{index}" for index in range(len(DRAWS))],
+        count = len(self.devices)
+        draws = read(self.folder / f"{name}_draw.txt", [f"draw{index}" for index in range(count)],
                      min_rows=1)
-        self.draws[name] = tuple(float(draws[f"draw{index}"][0]) for index in range(len(DRAWS)))
+        self.draws[name] = tuple(float(draws[f"draw{index}"][0]) for index in range(count))
         self.runs += 1
 
     def held_weights(self, name, condition):
         """Bit weights at the shunt from held operating points at codes 0 and 2^k."""
+        self.starting_point(condition)
         steps = ["op", "let out_diff = v(outp) - v(outn)", f"wrdata {name}_code0.txt out_diff"]
         for bit in range(BITS):
             steps += [f"alter @vt{bit}[dc] = {condition.vdd:g}", "op",
@@ -216,6 +293,7 @@ class Sample:
 
     def running(self, name, condition, code, duty=0.5):
         """Offset at the shunt and ripple after the filter, over whole chopping periods."""
+        self.starting_point(condition)
         control = "\n".join(["option interp", "save v(outp) v(outn)",
                              f"tran 1n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
         self.simulate(name, condition, code_params(code, duty, self.inject), control)
