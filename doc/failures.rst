@@ -337,6 +337,8 @@ deck at fast_hot, and the bandwidth by the sine bench at slow_cold_high_cm:
 
 Cf does the most for the bandwidth it costs, because the Rf Cf pole lowers the noise gain
 that carries the chopped offset to the outputs at 10 MHz, and its phase lead raises the
-margin. Cf is now 35 fF. The lever that removes the trade rather than moving along it, a
+margin. Cf is now 35 fF, and the CI run of commit 2b7e434 (the ota extracted, 8 samples)
+gave a worst ripple of 9.24 mV at fast_hot (sample 7) and a running bandwidth of 1.15 MHz at
+slow_cold_high_cm. The lever that removes the trade rather than moving along it, a
 bias whose gain-bandwidth does not follow R C over the corners, is an architecture change
 and is not built.

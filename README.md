@@ -17,7 +17,9 @@ larger chopped offset that follows is held by a two-section ripple filter. What 
 (the sinks after the output chopper, charge injection, the second stage) is cancelled by a
 binary current DAC that injects on the demodulated side of the folding nodes. Every circuit is
 hand-written SPICE on the kit's devices, except the trim DAC and the clock generator, whose
-netlists are typed out by sizing/trim_dac.py and sizing/clkgen.py.
+netlists are typed out by sizing/trim_dac.py and sizing/clkgen.py. The ota core is drawn by
+layout/ota.py, checked by Magic and netgen through signoff, and every row of the macro is
+simulated with its extracted netlist.
 
 ```
                  line   Rin 4x4 x 20k       Rf 402k (Cf across)
@@ -36,60 +38,101 @@ netlists are typed out by sizing/trim_dac.py and sizing/clkgen.py.
 
 ## Results
 
-Figures are from one run of .ci/run on a clean clone (commit c3d1d3b), read from
-build/signoff/thumbtrim/spec/values.csv of its `signoff run signoff/thumbtrim.toml`. They are
-schematic figures: every block as transistors with junction areas and estimated wire loads, kit
-models, no layout extracted yet. A worst figure is over the 8 mismatch samples at that corner.
-slow_cold_high_cm is slow_cold with a 1.0 V shunt common mode.
+Figures are from one run of .ci/run on a clean clone (commit 2b7e434), read from
+build/signoff/thumbtrim/spec/values.csv and build/signoff/ota/spec/values.csv of its two
+`signoff run` commands. In every row of the macro the ota is its extracted netlist
+(transistors with the drawn junctions and the wires' capacitance to ground and between nets,
+no wire resistance), and the bias, trim DAC and clock generator are schematic with junction
+areas and estimated wire loads, as are the resistors, Cf and filter of thumbtrim_open.
+signoff's status column reads "on the schematic" for these rows because those three blocks
+are; its report names them as the blocks simulated with no layout extracted. A worst figure
+is over the 8 mismatch samples at that corner. slow_cold_high_cm is slow_cold with a 1.0 V
+shunt common mode.
 
 | Row | Limit | typical | slow_cold | slow_cold_high_cm | fast_hot |
 |---|---|---|---|---|---|
-| gain error, choppers running (function) | 1.5% | 0.019% | 0.027% | 0.026% | 0.076% |
-| gain error, held, lines included (ac) | 1.5% | 0.006% | 0.040% | 0.040% | 0.061% |
-| bandwidth after the filter, held (ac) | 1 MHz | 1.84 MHz | 1.56 MHz | 1.59 MHz | 2.16 MHz |
-| bandwidth after the filter, running, six tones (sine) | 1 MHz | 1.66 MHz | 1.36 MHz | 1.35 MHz | 2.01 MHz |
-| phase margin, differential loop | 55 deg | 81 deg | 82 deg | 80 deg | 80 deg |
-| phase margin, common-mode loop | 55 deg | 68 deg | 69 deg | 68 deg | 67 deg |
-| loop gain at +-0.4 V a side | 80 dB | 84.5 dB | 85.3 dB | 85.4 dB | 80.9 dB |
-| offset after trim, worst of 8 samples | 150 uV | 22 uV | 37 uV | 56 uV | 42 uV |
-| offset after trim at 50.3% and 49.7% clock duty, worst of 8 | 150 uV | 40 uV | 44 uV | 58 uV | 50 uV |
-| offset before trim, worst of 8 (reported) | | 0.96 mV | 1.02 mV | 0.96 mV | 0.89 mV |
-| DAC range at the shunt, running, smallest of 8 | 1 mV | 1.51 mV | 1.51 mV | 1.45 mV | 1.57 mV |
-| codes from the trimmed code to the nearer end, least of 8 | 1 | 12 | 10 | 10 | 13 |
-| DAC full-scale weight, held, -20 and 110 C against 27 C | 10% | 1.7% | 1.1% | 0.9% | 2.0% |
-| untrimmed offset against codes 31 and 32, 2 samples | 30 uV | | | | 1.7 uV |
-| ripple after the filter, worst of 8 samples | 10 mV pp | 4.8 mV | 3.0 mV | 3.1 mV | 7.4 mV |
-| residual of a trimmed 500 uV offset, nominal sample | 1.1 half steps | 0.62 | | | |
-| settling of a 0.8 V step to 1%, running | 1.2 us | 0.42 us | 0.50 us | 0.51 us | 0.35 us |
-| supply current | 2 mA | 0.46 mA | | | |
-| start-up after 1 us and 100 us ramps | 20 us | 2.4 us | 3.3 us | 3.2 us | 1.5 us |
-| noise at 10 MHz, held, .noise estimate (stretch) | 35 nV/rtHz | 32.6 | 32.6 | 34.0 | 34.7 |
-| DC CMRR, worst of 8 samples (stretch) | 80 dB | 74.1 dB | | | |
-| held input-referred offset, sigma of 8 (stretch, budget) | 0.8 mV | 1.26 mV | | | |
+| gain error, choppers running (function) | 1.5% | 0.015% | 0.030% | 0.029% | 0.068% |
+| gain error, held, lines included (ac) | 1.5% | 0.005% | 0.041% | 0.041% | 0.058% |
+| bandwidth after the filter, held (ac) | 1 MHz | 1.68 MHz | 1.39 MHz | 1.42 MHz | 2.01 MHz |
+| bandwidth after the filter, running, six tones (sine) | 1 MHz | 1.47 MHz | 1.16 MHz | 1.15 MHz | 1.83 MHz |
+| phase margin, differential loop | 55 deg | 88 deg | 88 deg | 87 deg | 87 deg |
+| phase margin, common-mode loop | 55 deg | 65 deg | 67 deg | 66 deg | 63 deg |
+| loop gain at +-0.4 V a side | 80 dB | 86.8 dB | 86.4 dB | 87.0 dB | 83.8 dB |
+| offset after trim, worst of 8 samples | 150 uV | 28 uV | 90 uV | 118 uV | 61 uV |
+| offset after trim at 50.3% and 49.7% clock duty, worst of 8 | 150 uV | 34 uV | 100 uV | 118 uV | 69 uV |
+| offset before trim, worst of 8 (reported) | | 1.06 mV | 1.25 mV | 1.05 mV | 0.94 mV |
+| DAC range at the shunt, running, smallest of 8 | 1 mV | 1.66 mV | 1.73 mV | 1.65 mV | 1.67 mV |
+| codes from the trimmed code to the nearer end, least of 8 | 1 | 12 | 10 | 10 | 14 |
+| DAC full-scale weight, held, -20 and 110 C against 27 C | 10% | 2.8% | 2.6% | 2.3% | 2.9% |
+| untrimmed offset against codes 31 and 32, 2 samples | 30 uV | | | | 3.7 uV |
+| ripple after the filter, worst of 8 samples | 10 mV pp | 5.7 mV | 3.5 mV | 3.7 mV | 9.2 mV |
+| residual of a trimmed 500 uV offset, nominal sample | 1.1 half steps | 0.09 | | | |
+| settling of a 0.8 V step to 1%, running | 1.2 us | 0.47 us | 0.59 us | 0.60 us | 0.38 us |
+| supply current | 2 mA | 0.47 mA | | | |
+| start-up after 1 us and 100 us ramps | 20 us | 1.0 us | 1.3 us | 1.3 us | 1.1 us |
+| noise at 10 MHz, held, .noise estimate (stretch) | 35 nV/rtHz | 33.9 | 34.9 | 36.1 | 35.6 |
+| DC CMRR, worst of 8 samples (stretch) | 80 dB | 64.7 dB | | | |
+| held input-referred offset, sigma of 8 (stretch, budget) | 0.8 mV | 1.42 mV | | | |
+| ota open-loop gain, extracted ota alone with its loads (ota_open, signoff/ota.toml) | 90 dB | 114.2 dB | 113.9 dB | 114.6 dB | 108.6 dB |
+| ota area, drawn cell's bounding box (stretch, reported) | | 30,859 um2 | | | |
 | gm/ID of four sized stages, worst, table against ngspice (gmid) | 2% | 0.68% | 0.86% | 0.86% | 0.35% |
 | fu of those stages, worst (gmid) | 10% | 0.99% | 1.23% | 1.23% | 1.52% |
 
-That run ended SIGNOFF OPEN. The model row (model_bandwidth) has no bench yet, the stretch
-rows CMRR and held offset are missed, and the ota is not drawn, so no figure above comes from
-an extracted layout. signoff/pending lists these and every part not built yet, and CI prints
-it. The held offset row is missed by design now: the pair is 34 um2 a side to keep the running
-bandwidth, and its chopped offset shows only as ripple.
+The gmid rows judge the gm/ID tables against ngspice and involve no circuit of the macro.
+signoff/ota.toml ended SIGNOFF PASS: DRC with no error, LVS matched, extraction, the row
+above at the four corners, and its planted layout fault caught by LVS. signoff/thumbtrim.toml
+ended SIGNOFF OPEN: the model row (model_bandwidth) has no bench yet, and the stretch rows
+noise, CMRR and held offset are missed. With Cf still at 15 fF, the extracted ota (with the
+sizes it was drawn at) gave 4 to 11% less running bandwidth than the schematic build of
+commit c3d1d3b (signoff sim sine at each corner), and a held offset sigma of 1.42 against
+1.26 mV. Cf then went to 35 fF to bring the worst ripple at fast_hot from 10.57 to 9.2 mV, at
+5% of running bandwidth (doc/failures.rst); the noise estimate at 10 MHz rose with it, from
+35.6 to 36.1 nV/rtHz at slow_cold_high_cm, probably because it is referred to the input
+through the signal gain, which Cf lowers at 10 MHz. The mismatch draw follows the order of instances, and the extracted ota has different instances
+from the schematic, so sample numbers do not match between the two builds.
 
-The signoff run took 137 CPU minutes (user and system time of signoff and its children), of
-which the trim bench took about 111 (32 samples, five running transients each, estimated from
-the spans of its runs). The run was on an 8-core machine of this project's kind (Debian 13,
-ngspice 45) shared with two other long runs, so every core was loaded about twice over; the
-gm/ID tables and the tests add about 12 CPU minutes. .ci/run prints the total and fails above
-200 CPU minutes, which keeps a 2-core run inside CI's 120-minute limit.
+The run took 126.4 CPU minutes in all (user and system time of every command, printed by
+.ci/run) and 26 minutes of wall time on an 8-core machine of this project's kind (Debian 13,
+ngspice 45) with nothing else running. signoff/thumbtrim.toml took 116.7 of them, of which
+the trim bench took 84.7 (32 samples, five running transients each, each sample's operating
+points started from its own nodeset); the gm/ID tables, the tests and signoff/ota.toml took
+the rest. .ci/run fails above 200 CPU minutes, which keeps a 2-core run inside CI's 120-minute
+limit.
 
-The records outside CI (doc/yield.rst, doc/crossings.rst) were made with the circuit of commit
-0797e1d, which differs from the one above only in the PMOS cascode bias diode (5 um against
-4.5 um). The yield run met the offset, offset_duty and code-margin limits on all 72 samples
-(worst trimmed offset 107 uV at slow_cold_high_cm), but one sample of 24 at fast_hot had
-13.8 mV of ripple, which stands in signoff/pending. Every block bench passed at every crossing,
-and every row printed there was met, with a running bandwidth of 1.28 MHz with the passives
-slow against fast transistors and a worst ripple of 8.4 mV with the passives fast against slow
-ones.
+The records outside CI (doc/yield.rst, doc/crossings.rst) were made with the schematic build
+of commit 0797e1d, before the ota was drawn, and have not been rerun on the extracted ota.
+The yield run met the offset, offset_duty and code-margin limits on all 72 samples (worst
+trimmed offset 107 uV at slow_cold_high_cm), but one sample of 24 at fast_hot had 13.8 mV of
+ripple, which stands in signoff/pending. Every block bench passed at every crossing, and
+every row printed there was met.
+
+## Layout
+
+layout/ota.py, one klayout.db script with every coordinate typed out by its rules and no
+router, draws the ota core (`make layout` writes build/gds/ota.gds, which is never
+committed). The cell is 146.1 by 211.2 um (30,859 um2). Its rows, each inside its own guard
+ring, hold from the top: the second-stage PMOS loads and the folding sources, the PMOS
+cascodes and CMFB loads, both choppers' PMOS and NMOS halves, the input pair, the NMOS
+cascodes and second stages, the bias mirrors with the CMFB pair, the CMFB sinks, the fixed
+sinks, and the res_high_po segments of the CMFB divider, the cascode bias resistors and the
+nulling resistors. The four input-pair halves are a common-centroid ABBA array with a dummy
+finger at each end; the folding sources, the sinks and the second stages are interdigitated,
+and every mirror output is drawn on fingers as wide as its reference. The Miller and CMFB MIM
+capacitors stand in a column on the right. Each net runs on one met2 track a row, joined by
+met3 trunks on the left, and the two nets of each differential pair (sump and sumn, folda and
+foldb, the outputs and the rest) take neighbouring tracks and trunks; the input nets are
+nested as sump, gp, gn, sumn.
+
+![ota layout](doc/ota_layout.png)
+
+doc/ota_layout.png is written by layout/plot.py from that GDS (`python3 layout/plot.py`).
+signoff/ota.toml (kind analog) runs signoff's DRC, LVS and extraction on the drawn cell, one
+row on the extracted ota alone (open-loop gain with its loads in the macro, bench ota_open),
+and the layout's planted fault: tests/cases/ota_crossed_chopper_gate.patch, a deliberate test
+bug that draws one input-chopper switch to the wrong gate of the pair, which LVS must catch.
+In signoff/thumbtrim.toml the ota has its layout key with parasitics = "c", so every bench of
+the macro simulates the extracted ota with its wire capacitances (not wire resistance); the
+bias, trim DAC and clock generator stay schematic with estimated wire loads.
 
 ## Pins
 
@@ -109,7 +152,7 @@ demodulation. A divide-by-two flip-flop meets it. The trim bench repeats its fin
 
 | Cell | Contents | Typical current |
 |---|---|---|
-| ota | input chopper, folded cascode, output chopper, second stages, CMFB with res_high_po sense divider, MIM Miller capacitors | 0.40 mA |
+| ota | input chopper, folded cascode, output chopper, second stages, CMFB with res_high_po sense divider, MIM Miller capacitors; drawn (layout/ota.py) and extracted | 0.41 mA |
 | bias | beta multiplier on res_high_po with start-up, PTAT and VGS/R mix for the DAC reference | 39 uA |
 | trim_dac | 63 unit sinks in binary groups, differential steering | 1.3 uA |
 | clkgen | non-overlapping phases for the input chopper, overlapping phases for the output chopper | 14 uA at 10 MHz |
@@ -117,7 +160,7 @@ demodulation. A divide-by-two flip-flop meets it. The trim bench repeats its fin
 The bias, trim_dac and clkgen currents are from their block benches at typical
 (benches/blocks/, schematic) in the first build; the trim DAC's units have since gone from 7.7
 to 10.4 nA, which that bench has not been rerun for. The ota's is the function bench's supply
-current at typical (0.46 mA) less those three.
+current at typical (0.47 mA) less those three.
 | thumbtrim_open | the blocks, input arrays, feedback strings, Cf and the ripple filter, with both loops brought out | |
 | thumbtrim | thumbtrim_open with each loop joined | |
 
@@ -132,8 +175,9 @@ The tests:
 
     make test
 
-`make sizing` prints every block's sizes from the gm/ID tables, `make blocks` runs the block
-benches at the four corners, and `make signoff` runs every sign-off row. `.ci/run` installs
+`make sizing` prints every block's sizes from the gm/ID tables, `make layout` draws the ota,
+`make blocks` runs the block benches at the four corners, and `make signoff` runs every
+sign-off row of both configurations. `.ci/run` installs
 what it uses and runs all of it, and prints the CPU time of each bench and of the whole run.
 
 Two records are too long for CI and are make targets whose results, failures included, are
@@ -148,7 +192,9 @@ written to doc/ with the commands that made them:
 
 The project needs `signoff`, the sign-off command installed on the build machine. It runs the
 benches in benches/ at the corners and mismatch samples of signoff/thumbtrim.limits.toml and
-holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. A run
+holds each figure to its row (signoff/thumbtrim.toml), and for the drawn ota it runs DRC,
+LVS, extraction and the ota's own row at the corners of signoff/ota.limits.toml
+(signoff/ota.toml). Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has failed only rows that stand in signoff/pending with their reasons.
 
 ## Layout of the repository
@@ -156,6 +202,7 @@ that ends SIGNOFF OPEN has failed only rows that stand in signoff/pending with t
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, SPICE subcircuits |
+| layout/ | the ota's layout script and the script that plots it |
 | sizing/ | one script a block, printing W, L, gm/ID and current from the gm/ID tables |
 | gmid/ | gm/ID sweep, tables, lookups and sizing (Jespers and Murmann, Systematic Design of Analog CMOS Circuits, chapter 3) |
 | benches/ | sign-off benches; benches/blocks/ holds block benches run outside sign-off |
@@ -164,4 +211,4 @@ that ends SIGNOFF OPEN has failed only rows that stand in signoff/pending with t
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design failures, and the yield and crossing records |
 | records/ | the writers of the records and the crossing corners |
-| tests/ | tests of the tool, the measurements and the trim |
+| tests/ | tests of the tool, the measurements, the trim and the layout script; tests/cases/ holds the planted fault's patch |
