@@ -33,12 +33,12 @@ vinn in 0 dc 0 ac -0.5
 cinp ip sump 1
 cinn in sumn 1
 
-* its loads in the macro: 402 kohm and 15 fF of feedback to the summing node,
+* its loads in the macro: 402 kohm and 35 fF of feedback to the summing node,
 * the filter's 6.4 kohm into 4.1 pF and 13 kohm into the 3 pF pin, 20 fF of wire
 rfp oap 0 402k
 rfn oan 0 402k
-cfp oap 0 15f
-cfn oan 0 15f
+cfp oap 0 35f
+cfn oan 0 35f
 rap oap fp 6.4k
 ran oan fn 6.4k
 cap fp 0 4.1p

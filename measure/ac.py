@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run, run_dir
+from measure.waves import WaveError, falling_crossing, figure, read, run, run_dir
 
 GAIN = 20.0
 BIASES = ("rest", "high", "low")
@@ -16,16 +16,7 @@ def response(data):
 def bandwidth(frequency, gain):
     """First -3 dB crossing below the lowest-frequency gain, interpolated in log f."""
     magnitude = 20 * np.log10(np.abs(gain))
-    target = magnitude[0] - 20 * np.log10(np.sqrt(2))
-    below = np.nonzero(magnitude < target)[0]
-    if len(below) == 0:
-        raise WaveError(f"no -3 dB point below {frequency[-1]:g} Hz")
-    k = below[0]
-    if k == 0:
-        raise WaveError("the response starts below its own -3 dB level")
-    fraction = (magnitude[k - 1] - target) / (magnitude[k - 1] - magnitude[k])
-    logs = np.log10(frequency[[k - 1, k]])
-    return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+    return falling_crossing(frequency, magnitude, magnitude[0] - 20 * np.log10(np.sqrt(2)))
 
 
 def gain_error_pct(gain):

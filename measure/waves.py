@@ -75,6 +75,19 @@ def peak_to_peak(time, value, start, stop):
     return float(np.max(value[inner]) - np.min(value[inner]))
 
 
+def falling_crossing(frequency, magnitude_db, level_db):
+    """First frequency where magnitude_db falls below level_db, interpolated in log f."""
+    below = np.nonzero(magnitude_db < level_db)[0]
+    if len(below) == 0:
+        raise WaveError(f"the magnitude never falls below {level_db:.1f} dB up to {frequency[-1]:g} Hz")
+    k = below[0]
+    if k == 0:
+        raise WaveError(f"the magnitude starts below {level_db:.1f} dB")
+    fraction = (magnitude_db[k - 1] - level_db) / (magnitude_db[k - 1] - magnitude_db[k])
+    logs = np.log10(frequency[[k - 1, k]])
+    return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+
+
 def figure(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not finite")

@@ -138,13 +138,18 @@ def test_draw_devices_need_the_ota_and_its_models(text):
         bench.draw_devices(text)
 
 
-def test_same_draw_at_trim_and_corner(tmp_path):
+def macro_sample(folder, corner, seed):
+    """A trim-bench sample of the whole macro, schematic cells, with mismatch at the corner."""
     root = Path(__file__).resolve().parents[1]
-    netlist = tmp_path / "cells.spice"
+    netlist = folder / "cells.spice"
     netlist.write_text("\n".join((root / "cells" / f"{cell}.spice").read_text() for cell in bench.LEAVES))
-    header = tmp_path / "header.spice"
-    header.write_text(kit.header("fast_hot", mismatch=True, seed=5))
-    sample = bench.Sample(header, netlist, tmp_path)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner, mismatch=True, seed=seed))
+    return bench.Sample(header, netlist, folder)
+
+
+def test_same_draw_at_trim_and_corner(tmp_path):
+    sample = macro_sample(tmp_path, "fast_hot", seed=5)
     sample.simulate("trim_condition", bench.TRIM_CONDITION, bench.code_params(32), "op")
     sample.simulate("corner", bench.Condition(temp=110, vdd=1.89, vcm=1.0), bench.code_params(7, 0.503), "op")
     sample.check_draws()
@@ -203,12 +208,7 @@ def test_nodeset_of_missing_or_garbled_voltages(text):
 def test_starting_point_spares_the_transient_fallback(tmp_path):
     # from the starting point's nodeset, an operating point at another code converges without
     # the transient fallback
-    root = Path(__file__).resolve().parents[1]
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("\n".join((root / "cells" / f"{cell}.spice").read_text() for cell in bench.LEAVES))
-    header = tmp_path / "header.spice"
-    header.write_text(kit.header("typical", mismatch=True, seed=3))
-    sample = bench.Sample(header, netlist, tmp_path)
+    sample = macro_sample(tmp_path, "typical", seed=3)
     sample.starting_point(bench.TRIM_CONDITION)
     text = sample.nodesets[bench.TRIM_CONDITION].read_text()
     assert "v(outp)=" in text and "v(trim5)" not in text and ".xdac." not in text

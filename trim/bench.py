@@ -101,7 +101,6 @@ def environment():
     absent = [cell for cell in LEAVES if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
     if absent:
         raise BenchError(f"{netlist} lacks the cells {', '.join(absent)}")
-    draw_devices(text)
     corner = Condition(temp=float(os.environ["SIGNOFF_TEMP"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                        vcm=float(os.environ["SIGNOFF_VCM"]))
     return Path(os.environ["SIGNOFF_HEADER"]), netlist, Path(os.environ["SIGNOFF_DIR"]), corner
