@@ -40,7 +40,9 @@ simulated with its extracted netlist.
 
 Figures are from one run of .ci/run on a clean clone (commit 2b7e434), read from
 build/signoff/thumbtrim/spec/values.csv and build/signoff/ota/spec/values.csv of its two
-`signoff run` commands. In every row of the macro the ota is its extracted netlist
+`signoff run` commands. A second run, on a fresh clone of commit 2fbf455 with an empty HOME
+(a change of measurement code, tests and the ota_open bench's loads only), gave the same least
+and greatest value of every row at every corner. In every row of the macro the ota is its extracted netlist
 (transistors with the drawn junctions and the wires' capacitance to ground and between nets,
 no wire resistance), and the bias, trim DAC and clock generator are schematic with junction
 areas and estimated wire loads, as are the resistors, Cf and filter of thumbtrim_open.
@@ -91,10 +93,11 @@ commit c3d1d3b (signoff sim sine at each corner), and a held offset sigma of 1.4
 through the signal gain, which Cf lowers at 10 MHz. The mismatch draw follows the order of instances, and the extracted ota has different instances
 from the schematic, so sample numbers do not match between the two builds.
 
-The run took 126.4 CPU minutes in all (user and system time of every command, printed by
-.ci/run) and 26 minutes of wall time on an 8-core machine of this project's kind (Debian 13,
-ngspice 45) with nothing else running. signoff/thumbtrim.toml took 116.7 of them, of which
-the trim bench took 84.7 (32 samples, five running transients each, each sample's operating
+The first run took 126.4 CPU minutes in all (user and system time of every command, printed
+by .ci/run) and 26 minutes of wall time on an 8-core machine of this project's kind (Debian 13,
+ngspice 45) with nothing else running; the second took 123.3 CPU minutes and 25 minutes.
+In the first, signoff/thumbtrim.toml took 116.7 CPU minutes, of which the trim bench took 84.7
+(32 samples, five running transients each, each sample's operating
 points started from its own nodeset); the gm/ID tables, the tests and signoff/ota.toml took
 the rest. .ci/run fails above 200 CPU minutes, which keeps a 2-core run inside CI's 120-minute
 limit.
