@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CORNERS := typical slow_cold slow_cold_high_cm fast_hot
 CONFIG := signoff/thumbtrim.toml
+# simulations at once in the long records
+JOBS ?= 4
 
-.PHONY: all tables layout test sim sizing blocks signoff yield crossings clean
+.PHONY: all tables layout test sim sizing blocks signoff yield crossings model-record offset-model plots clean
 
 all: tables test sim
 
@@ -45,16 +47,38 @@ YIELD_CORNERS := slow_cold slow_cold_high_cm fast_hot
 yield:
 	mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
-		signoff sim $(CONFIG) trim --corner $$corner --samples 24 --out build/yield/$$corner \
+		signoff sim $(CONFIG) trim --corner $$corner --samples 24 -j $(JOBS) --out build/yield/$$corner \
 			> build/yield/$$corner.log 2>&1; \
 		echo "$$corner: signoff sim exit status $$?"; \
 	done
 	$(PYTHON) -m records.write doc/yield.rst --title "Trim yield" \
-		--command "signoff sim $(CONFIG) trim --corner CORNER --samples 24 --out build/yield/CORNER" \
+		--command "signoff sim $(CONFIG) trim --corner CORNER --samples 24 -j $(JOBS) --out build/yield/CORNER" \
 		$(foreach corner,$(YIELD_CORNERS),$(corner)=build/yield/$(corner))
 
 crossings:
 	$(PYTHON) -m records.crossings
+
+# the model bench over the common-mode range at every corner, and on mismatch samples at fast_hot
+model-record:
+	mkdir -p build/model_cm build/model_samples
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) model --corner $$corner --at vcm=0.8,0.9,1.0 -j 3 --out build/model_cm/$$corner \
+			> build/model_cm/$$corner.log 2>&1; \
+		echo "$$corner: signoff sim exit status $$?"; \
+	done
+	signoff sim $(CONFIG) model --corner fast_hot --samples 8 -j 4 --out build/model_samples \
+		> build/model_samples.log 2>&1; echo "fast_hot samples: signoff sim exit status $$?"
+	$(PYTHON) -m model.record --cm build/model_cm --samples build/model_samples --out doc/model.rst
+
+# trimmed offset over 1000 drawn samples, from the trim samples of the last whole signoff run
+OFFSET_RUN ?= build/signoff/thumbtrim
+offset-model:
+	$(PYTHON) -m model.trimmed --run $(OFFSET_RUN) --samples 1000 --out doc/offset_model.rst
+
+# the datasheet's curves from the run that signoff run leaves; matplotlib is needed here only
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.10.0
+	$(PYTHON) doc/plots.py --run build/signoff/thumbtrim
 
 clean:
 	rm -rf build

@@ -46,6 +46,26 @@ xr20 r19 r20 vss sky130_fd_pr__res_high_po_0p69 l=41.35
 xr21 r20 b vss sky130_fd_pr__res_high_po_0p69 l=3.13 $ 2 kohm
 .ends rf_string
 
+* 402 kohm feedback string with cf across it
+* cf 35 fF puts the rf cf pole near 11 MHz, which lowers the noise gain that carries the
+* chopped offset to the outputs at 10 MHz; against 15 fF, with the ota extracted: 13% less
+* ripple in the worst sample at fast_hot, 5% less running bandwidth at slow_cold_high_cm, and
+* the differential phase margin at fast_hot up from 79 to 87 degrees
+.subckt feedback a b vss
+xrf a b vss rf_string
+xcf a b sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 35 fF
+.ends feedback
+
+* ripple filter, one side, two rc sections: 6.4 kohm into 4.1 pF, then 13 kohm into the 3 pF
+* pin load; the same mim as one 10 kohm section, with 10 MHz attenuated 1.3 and 30 MHz 2.8
+* times more
+.subckt ripple_filter in out vss
+xr1 in mid vss sky130_fd_pr__res_high_po_0p69 l=12.45 $ 6.4 kohm
+xc1 mid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
+xr2 mid out vss sky130_fd_pr__res_high_po_0p69 l=26.47 $ 13 kohm
+cw_mid mid vss 10f $ wire estimate
+.ends ripple_filter
+
 * oap oan: ota outputs, lap lan: their loads, cmo cmi: cmfb output and sink gates
 .subckt thumbtrim_open vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 oap oan lap lan cmo cmi
 
@@ -57,28 +77,16 @@ xdac vdd vss ib_dac trim0 trim1 trim2 trim3 trim4 trim5 dacp dacn trim_dac
 * amplifier
 xota vdd vss sump sumn oap oan dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib_ota cmo cmi ota
 
-* input and feedback resistors
-* the ota's side a (oap) rises with sump, so each feedback resistor crosses over to the other side
+* input resistors
 xrinp inp sump vss rin_array
 xrinn inn sumn vss rin_array
-xrfp sump lan vss rf_string
-xrfn sumn lap vss rf_string
 
-* cf 35 fF puts the rf cf pole near 11 MHz, which lowers the noise gain that carries the
-* chopped offset to the outputs at 10 MHz; against 15 fF, with the ota extracted: 13% less
-* ripple in the worst sample at fast_hot, 5% less running bandwidth at slow_cold_high_cm, and
-* the differential phase margin at fast_hot up from 79 to 87 degrees
-xcfp sump lan sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 35 fF
-xcfn sumn lap sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 35 fF
-
-* ripple filter, two rc sections: 6.4 kohm into 4.1 pF, then 13 kohm into the 3 pF pin load
-* the same mim as one 10 kohm section, with 10 MHz attenuated 1.3 and 30 MHz 2.8 times more
-xrop1 lap fltp vss sky130_fd_pr__res_high_po_0p69 l=12.45 $ 6.4 kohm
-xron1 lan fltn vss sky130_fd_pr__res_high_po_0p69 l=12.45 $ 6.4 kohm
-xcop fltp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
-xcon fltn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.1 pF
-xrop2 fltp outp vss sky130_fd_pr__res_high_po_0p69 l=26.47 $ 13 kohm
-xron2 fltn outn vss sky130_fd_pr__res_high_po_0p69 l=26.47 $ 13 kohm
+* feedback strings with cf across, then the ripple filter, one subcircuit a side; the ota's
+* side a (oap) rises with sump, so each feedback string crosses over to the other side
+xfbp sump lan vss feedback
+xfbn sumn lap vss feedback
+xflp lap outp vss ripple_filter
+xfln lan outn vss ripple_filter
 
 * wire estimates
 cw_sump sump vss 15f
@@ -87,8 +95,6 @@ cw_dacp dacp vss 10f
 cw_dacn dacn vss 10f
 cw_lap lap vss 20f
 cw_lan lan vss 20f
-cw_fltp fltp vss 10f
-cw_fltn fltn vss 10f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_ph1 ph1 vss 15f

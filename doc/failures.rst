@@ -342,3 +342,20 @@ gave a worst ripple of 9.24 mV at fast_hot (sample 7) and a running bandwidth of
 slow_cold_high_cm. The lever that removes the trade rather than moving along it, a
 bias whose gain-bandwidth does not follow R C over the corners, is an architecture change
 and is not built.
+
+Model bandwidth low with the arrays' driving-point capacitance
+--------------------------------------------------------------
+
+The first model bench gave a held bandwidth after the filter 12.3% below the transistors' at
+typical (1.474 against 1.681 MHz), against the 10% of the model_bandwidth row. The ota's gain
+and the filter matched the macro's own nodes within 0.1% over 0.1 to 10 MHz, but the feedback
+factor did not. The loop in the macro (the held macro with the differential loop broken at the
+ota outputs) had a nearly flat feedback factor, 0.8 degrees of lead at 1 MHz, where the model
+had 5.4 degrees. The model took Cf as the feedback string's admittance seen from a driven end
+with the other end grounded (54 fF), which counts the string's and the MIM's capacitance to
+the substrate at that end as if it crossed the resistor. The transfer admittance of the same
+network is only 22 fF, and each end carries 32 fF to ground (the input array 25 fF), which
+belongs to the summing node. The passives block run now drives each array from each side, and
+the model takes the transfer capacitances across and the ends' capacitances at the summing
+node. The error fell to 2.1% at typical and 1.9 to 2.2% at the other corners (model bench, one
+run at each corner, ota extracted).

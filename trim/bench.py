@@ -369,6 +369,10 @@ def main(argv=None):
     offset, ripple = sample.running("final", corner, code)
     corner_model = OffsetModel(corner_weights, 0.0, scale)
     untrimmed = offset - scale * (corner_model.dac(code) - corner_model.dac(MIDDLE - 0.5))
+    untrimmed_trim = offset_middle - scale * (model.dac(MIDDLE) - model.dac(MIDDLE - 0.5))
+    print(f"trim: code {code}, model residual {model.offset(code) * 1e6:.1f} uV at the trim condition, "
+          f"measured {offset * 1e6:.1f} uV at the corner; untrimmed {untrimmed_trim * 1e6:.1f} uV at the "
+          f"trim condition and {untrimmed * 1e6:.1f} uV at the corner")
     if args.inject_uv:
         figure("offset_uv", abs(offset) * 1e6)
         figure("residual_half_steps", abs(offset) / (0.5 * abs(corner_model.step())))
@@ -402,6 +406,12 @@ def main(argv=None):
     figure("offset_duty_uv", max(abs(value) for value in duty_offsets) * 1e6)
     figure("dac_range_uv", corner_model.range() * 1e6)
     figure("dac_step_uv", abs(corner_model.step()) * 1e6)
+    figure("dac_step_trim_uv", abs(model.step()) * 1e6)
+    figure("model_residual_uv", model.offset(code) * 1e6)
+    figure("offset_signed_uv", offset * 1e6)
+    figure("untrimmed_trim_uv", untrimmed_trim * 1e6)
+    figure("drift_uv", (untrimmed - untrimmed_trim) * 1e6)
+    figure("scale", scale)
     figure("code", code)
     figure("dnl_worst_steps", max(abs(value) for value in carries))
     figure("code_margin", min(code, CODES - 1 - code))

@@ -1,0 +1,135 @@
+"""The model's parameters from the block runs' files, read strictly.
+
+Every file is an ngspice wrdata table (wr_vecnames, wr_singlescale). A missing file, column or
+row, or a value that is not a finite number, is a ModelError that names the file.
+"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from measure.waves import WaveError, period_mean, read
+from model.loop import Macro, ModelError, Network, fit_ota
+
+# frequency at which the summing node's and the capacitors' admittances are read
+SPOT = 1e6
+
+
+def table(path, names, min_rows=1):
+    try:
+        return read(path, names, min_rows=min_rows)
+    except WaveError as error:
+        raise ModelError(f"block run: {error}") from None
+
+
+def value(path, name):
+    return float(table(path, [name])[name][0])
+
+
+def positive(name, number, low, high):
+    if not low < number < high:
+        raise ModelError(f"{name} = {number:.4g} lies outside {low:g} to {high:g}, so its block run is suspect")
+    return number
+
+
+def wire(cell_text, name):
+    """A wire estimate of the top cell, such as 'cw_sump sump vss 15f', in F."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+([0-9.]+)f\b", cell_text, re.M | re.I)
+    if not match:
+        raise ModelError(f"the top cell has no wire estimate {name}")
+    return float(match.group(1)) * 1e-15
+
+
+def ota_run(folder):
+    """The ota's differential gain and one summing node's input admittance, against frequency."""
+    data = table(Path(folder) / "ota_ac.txt", ["frequency", "a_re", "a_im", "y_re", "y_im"], min_rows=10)
+    return data["frequency"], data["a_re"] + 1j * data["a_im"], data["y_re"] + 1j * data["y_im"]
+
+
+def network(folder, cell_text, r_line, c_pin, temp):
+    folder = Path(folder)
+    frequency, _, admittance = ota_run(folder)
+    y_spot = np.interp(SPOT, frequency, admittance.real) + 1j * np.interp(SPOT, frequency, admittance.imag)
+    c_ota = positive("the ota's input capacitance", y_spot.imag / (2 * math.pi * SPOT), 1e-15, 10e-12)
+    op = Path(folder) / "passives_op.txt"
+    ac = Path(folder) / "passives_ac.txt"
+    c_it = value(ac, "c_it")
+    c_f = positive("Cf", value(ac, "c_f"), 1e-16, 1e-12)
+    # each array's end at the summing node: its own admittance there less the transfer part
+    c_in_end = positive("the input array's end", value(ac, "c_in_sum") + c_it, 0, 1e-12)
+    c_f_end = positive("the feedback string's end", value(ac, "c_f_sum") - c_f, 0, 1e-12)
+    return Network(
+        r_line=r_line,
+        r_in=positive("Rin", value(op, "r_in"), 1e3, 1e6),
+        c_it=positive("Cit", c_it, -1e-12, 1e-12),
+        r_f=positive("Rf", value(op, "r_f"), 1e4, 1e7),
+        c_f=c_f,
+        c_s=c_ota + wire(cell_text, "cw_sump") + c_in_end + c_f_end,
+        r_1=positive("R1", value(op, "r_1"), 10, 1e6),
+        c_1=positive("C1", value(ac, "c_1"), 1e-14, 1e-10),
+        r_2=positive("R2", value(op, "r_2"), 10, 1e6),
+        c_l=c_pin + wire(cell_text, "cw_outp"),
+        temp=temp,
+    )
+
+
+def macro(folder, cell_text, r_line, c_pin, temp):
+    """The held model: the ota's two poles fitted at the loop's crossover with this network."""
+    net = network(folder, cell_text, r_line, c_pin, temp)
+    frequency, gain, _ = ota_run(folder)
+    # the feedback factor needs no ota
+    ota, crossover = fit_ota(frequency, gain, Macro(ota=None, network=net).beta)
+    return Macro(ota=ota, network=net), crossover
+
+
+def ota_noise(folder, frequency):
+    """The ota's differential input-referred density at a frequency: output noise over |A|."""
+    folder = Path(folder)
+    noise = table(folder / "ota_noise.txt", ["frequency", "onoise_spectrum"], min_rows=2)
+    f_ac, gain, _ = ota_run(folder)
+    if not noise["frequency"][0] <= frequency <= noise["frequency"][-1]:
+        raise ModelError(f"the ota's noise run does not reach {frequency:g} Hz")
+    if np.any(noise["onoise_spectrum"] <= 0):
+        raise ModelError("the ota's noise run has a density of zero or less")
+    out = 10 ** np.interp(math.log10(frequency), np.log10(noise["frequency"]), np.log10(noise["onoise_spectrum"]))
+    a = 10 ** np.interp(math.log10(frequency), np.log10(f_ac), np.log10(np.abs(gain)))
+    return float(out / a)
+
+
+def held_dac_step(folder):
+    """Held output change between the two codes of the running run, V."""
+    low = value(Path(folder) / "held_code_low.txt", "out_diff")
+    high = value(Path(folder) / "held_code_high.txt", "out_diff")
+    if high == low:
+        raise ModelError("the held output does not move between the two codes")
+    return high - low
+
+
+def running_step(folder, windows, period, count):
+    """Running output change between the two codes, from whole clock periods in two windows."""
+    data = table(Path(folder) / "running.txt", ["time", "v(outp)", "v(outn)"], min_rows=100)
+    output = data["v(outp)"] - data["v(outn)"]
+    try:
+        means = [period_mean(data["time"], output, start, period, count) for start in windows]
+    except WaveError as error:
+        raise ModelError(f"running block run: {error}") from None
+    return means[1] - means[0]
+
+
+def running_noise_gain(folder, net, windows, period, count):
+    """NGrun: the held noise gain times the trim DAC's running effect over its held effect."""
+    scale = running_step(folder, windows, period, count) / held_dac_step(folder)
+    if not 0.5 < scale < 10:
+        raise ModelError(f"the DAC's running over held effect is {scale:.3g}, outside 0.5 to 10, "
+                         f"so a run is suspect")
+    return net.noise_gain_held() * scale, scale
+
+
+def chopped_offset(folder, net):
+    """The chopped part of the first stage's offset, referred to the ota input: half the held
+    output's change between the two chopper phases, over the held noise gain."""
+    phase_1 = value(Path(folder) / "held_phase1.txt", "out_diff")
+    phase_2 = value(Path(folder) / "held_phase2.txt", "out_diff")
+    return (phase_1 - phase_2) / (2 * net.noise_gain_held())
