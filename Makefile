@@ -59,6 +59,7 @@ crossings:
 	$(PYTHON) -m records.crossings
 
 # the model bench over the common-mode range at every corner, and on mismatch samples at fast_hot
+MODEL_ABOUT ?= the working tree it was run in
 model-record:
 	mkdir -p build/model_cm build/model_samples
 	for corner in $(CORNERS); do \
@@ -68,12 +69,13 @@ model-record:
 	done
 	signoff sim $(CONFIG) model --corner fast_hot --samples 8 -j 4 --out build/model_samples \
 		> build/model_samples.log 2>&1; echo "fast_hot samples: signoff sim exit status $$?"
-	$(PYTHON) -m model.record --cm build/model_cm --samples build/model_samples --out doc/model.rst
+	$(PYTHON) -m model.record --cm build/model_cm --samples build/model_samples --out doc/model.rst --about "$(MODEL_ABOUT)"
 
 # trimmed offset over 1000 drawn samples, from the trim samples of the last whole signoff run
 OFFSET_RUN ?= build/signoff/thumbtrim
+OFFSET_ABOUT ?= the last whole signoff run left there
 offset-model:
-	$(PYTHON) -m model.trimmed --run $(OFFSET_RUN) --samples 1000 --out doc/offset_model.rst
+	$(PYTHON) -m model.trimmed --run $(OFFSET_RUN) --samples 1000 --out doc/offset_model.rst --about "$(OFFSET_ABOUT)"
 
 # the datasheet's curves from the run that signoff run leaves; matplotlib is needed here only
 plots:

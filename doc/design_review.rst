@@ -52,16 +52,21 @@ signoff/thumbtrim.toml in .ci/run.
    * - DR4
      - A model taking the closed-loop pole as GBW/21 is 26% low on bandwidth.
      - serious
-     - The model builds the loop from the ota's open-loop block run and applies the filter.
-     - Not yet: the model and its bench (pending model, model_bandwidth).
+     - The model builds the loop from the ota's open-loop block run (DC gain, GBW and a second
+       pole fitted at the crossover) and the feedback network's block run, and applies the
+       filter.
+     - Exists: tests/test_model.py (a two-pole loop at 60 degrees gives 2.08 MHz after a
+       2.2 MHz filter pole); bench model and row model_bandwidth at every corner (1.9 to 2.2%
+       with the ota extracted, one model bench run at each corner).
    * - DR5
      - The switched gate capacitance lowers the running bandwidth below the held one.
      - moderate
      - The settling row is taken running. The running noise gain measured larger than
        planned, and its cause was removed later (DR15).
      - Exists: bench step at every corner (0.50 us at slow_cold in the signoff run); bench
-       sine gives the running gain at 1 MHz at every corner. Not yet: the datasheet's running
-       sine curve.
+       sine gives the running gain at 1 MHz at every corner, and bench sine1 runs a 1 MHz sine
+       of 20 mV at every corner, whose runs at typical and slow_cold are the datasheet's
+       running-sine curve.
    * - DR6
      - Break-before-make at the folding chopper drives the folding sources out of saturation
        at every edge.
@@ -140,13 +145,18 @@ signoff/thumbtrim.toml in .ci/run.
      - The unchopped terms are multiplied by the running noise gain, whose ratio to the held
        one fell from 2.5 to 3.2 to about 1.2 with DR15's fix.
      - Exists: rows offset and offset_duty at four corners; make yield, 24 samples at
-       slow_cold, slow_cold_high_cm and fast_hot, recorded in doc/yield.rst.
+       slow_cold, slow_cold_high_cm and fast_hot, recorded in doc/yield.rst. Its rerun with
+       the ota extracted missed offset_duty on one sample (153.9 uV at slow_cold_high_cm),
+       which stands open in signoff/pending; make offset-model draws 1000 samples from the
+       signoff run's spreads (doc/offset_model.rst).
    * - DR17
      - One sample needed code 3 of 63, and a code at an end of the range cannot trim.
      - moderate
      - The DAC units carry 10.4 nA (80 reference fingers), and a code of 0 or 63 fails.
      - Exists: row trim_code_margin (at least one code from either end) at four corners; the
-       yield record counts codes at an end.
+       yield record counts codes at an end. Its rerun with the ota extracted found one sample
+       of 24 at code 63 at slow_cold and slow_cold_high_cm, which stands open in
+       signoff/pending.
    * - DR18
      - Operating points at slow_cold needed ngspice's transient fallback.
      - moderate
@@ -187,13 +197,20 @@ signoff/thumbtrim.toml in .ci/run.
      - moderate
      - The circuit faults go into cells that stay schematic. The layout's own fault is a patch
        to the drawing script (a crossed gate wire in the input chopper), caught by lvs.
-     - Exists: the fault crossed_chopper_gate of signoff/ota.toml. Not yet: the two circuit
-       faults (pending faults).
+     - Exists: the fault crossed_chopper_gate of signoff/ota.toml, and the circuit faults
+       filter_resistor_decade (the ripple filter's first resistor a decade long, caught by the
+       bandwidth row, and the model's bandwidth follows it) and dac_reference_all_ptat (the
+       DAC reference's CTAT branch drawn from the PTAT gate, caught by the dac_drift row) of
+       signoff/thumbtrim.toml.
    * - DR24
      - A model's running terms taken from the charge-transfer formula.
      - moderate
-     - The model takes them from block runs.
-     - Not yet: the model (pending model).
+     - The model takes the running noise gain from a running block run (the trim DAC's step
+       running against held), and the trimmed-offset draw takes the drift of the unchopped
+       terms from the trim bench's samples.
+     - Exists: bench model prints the model's running gain at 1 and 2 MHz against the
+       transistors' beside model_bandwidth (within 2.7% at every corner); make offset-model
+       sets the draw against the trim bench's samples first (doc/offset_model.rst).
    * - DR25
      - DAC units in weak inversion leave up to 0.54 of a step of nonlinearity at the midscale
        carry.

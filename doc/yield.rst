@@ -3,107 +3,107 @@ Trim yield
 
 Written by records/write.py from the command logs of the runs made by::
 
-    make yield (signoff sim signoff/thumbtrim.toml trim --corner CORNER --samples 24 --out build/yield/CORNER)
+    signoff sim signoff/thumbtrim.toml trim --corner CORNER --samples 24 -j 4 --out build/yield/CORNER
 
 slow_cold
 ---------
 
-24 of 24 samples gave figures, worst offset_uv 78.57 (0 over 150), worst offset_duty_uv 89.24 (0 over 150), worst ripple_mvpp 5.509 (0 over 10), codes 24 to 54 (0 at an end of the range).
+24 of 24 samples gave figures, worst offset_uv 92.71 (0 over 150), worst offset_duty_uv 100.6 (0 over 150), worst ripple_mvpp 3.578 (0 over 10), codes 10 to 63 (1 at an end of the range).
 
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 sample code offset_untrimmed_uv offset_uv offset_duty_uv ripple_mvpp dac_range_uv dac_step_uv dnl_worst_steps transients
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
-1      24   362.6               28.77     45.27          3.02        1584         50.29       0.5198          5
-2      30   81.57               3.471     10.29          1.478       1609         51.08       0.2128          5
-3      40   437.9               39.02     44.68          1.576       1505         47.79       0.3562          5
-4      46   688                 28.73     30.66          0.3884      1550         49.19       0.06248         5
-5      34   128                 10.85     13.73          0.569       1582         50.21       0.4538          5
-6      30   96.64               18.12     28.51          1.457       1619         51.4        0.1571          5
-7      32   31.91               11.26     22.15          2.283       1526         48.44       0.2453          5
-8      54   1016                52.58     65.3           2.604       1505         47.77       0.3145          5
-9      44   612.3               17.69     29.02          2.275       1588         50.41       0.0393          5
-10     30   104.6               44.03     44.71          0.1646      1653         52.49       0.5442          5
-11     25   347.2               17.07     44.55          5.509       1582         50.21       0.1129          5
-12     33   97.11               17.24     23.32          1.177       1667         52.91       0.123           5
-13     24   373.5               0.5889    1.404          0.2854      1592         50.54       0.2152          5
-14     45   605.7               27.7      32.58          1.029       1500         47.61       0.2765          5
-15     29   135.1               19.62     21.03          0.3225      1466         46.52       0.168           5
-16     39   304.2               78.57     89.24          2.21        1610         51.1        0.08573         5
-17     39   400.5               33.94     44.57          2.361       1564         49.64       0.4825          5
-18     26   219.3               23.51     24.85          0.2212      1391         44.15       0.1111          5
-19     30   79.7                11.34     15.22          0.8336      1488         47.23       0.3753          5
-20     25   284                 17.11     23.71          1.51        1331         42.25       0.2101          5
-21     30   80.13               8.105     10.44          0.5461      1569         49.82       0.326           5
-22     34   135.4               14.4      28.85          2.856       1532         48.64       0.07458         5
-23     37   238.8               7.572     18.17          2.362       1439         45.69       0.2923          5
-24     28   208.9               36.86     43.42          1.466       1477         46.9        0.4529          5
+1      30   72.25               30.07     34.67          0.742       1805         57.3        0.4658          5
+2      22   616.9               29.9      39.92          1.568       1945         61.74       0.1944          5
+3      28   155.1               30.09     34.29          0.6496      1729         54.88       0.3762          5
+4      17   922.9               92.71     100.6          1.44        1794         56.96       0.07914         5
+5      43   601.9               51.21     56.92          0.9162      1774         56.33       0.4117          5
+6      10   1245                20.46     22.3           0.2773      1797         57.05       0.1573          5
+7      44   766.5               47.92     70.17          3.499       1834         58.23       0.1993          5
+8      17   814.4               0.5499    6.729          0.9504      1759         55.84       0.3493          5
+9      37   377.3               28.09     45.69          2.521       1998         63.41       0.01715         5
+10     38   446.2               27.74     34.3           0.9177      2083         66.12       0.5381          5
+11     32   6.702               26.3      34.98          1.339       1855         58.87       0.105           5
+12     30   88.34               0.5987    5.131          0.709       1835         58.26       0.0939          5
+13     21   584.9               21.76     41.32          3.229       1837         58.31       0.166           5
+14     40   485.3               2.336     12.31          1.507       1833         58.2        0.2335          5
+15     37   272.5               27.29     49.11          3.578       1768         56.12       0.177           5
+16     25   424.2               35.19     41.25          1.383       1904         60.44       0.08065         5
+17     46   807.5               14.82     33.62          2.981       1820         57.77       0.4546          5
+18     47   718.9               63.92     65.72          0.261       1595         50.64       0.1109          5
+19     54   1249                4.552     12.08          1.218       1736         55.11       0.3472          5
+20     20   610                 11.61     22.4           1.688       1659         52.65       0.2312          5
+21     49   952.3               43.28     48.24          0.8006      1814         57.58       0.2771          5
+22     39   401                 6.82      15.13          1.288       1716         54.47       0.07501         5
+23     24   408.7               2.356     8.966          1.013       1752         55.62       0.2658          5
+24     63   1821                47.45     50.03          0.108       1774         56.31       0.4107          5
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 
 slow_cold_high_cm
 -----------------
 
-24 of 24 samples gave figures, worst offset_uv 106.5 (0 over 150), worst offset_duty_uv 107.4 (0 over 150), worst ripple_mvpp 5.748 (0 over 10), codes 24 to 54 (0 at an end of the range).
+24 of 24 samples gave figures, worst offset_uv 146 (0 over 150), worst offset_duty_uv 153.9 (1 over 150), worst ripple_mvpp 3.755 (0 over 10), codes 10 to 63 (1 at an end of the range).
 
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 sample code offset_untrimmed_uv offset_uv offset_duty_uv ripple_mvpp dac_range_uv dac_step_uv dnl_worst_steps transients
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
-1      24   395                 18.29     34             3.129       1524         48.4        0.5198          5
-2      30   71.17               3.811     10.86          1.553       1548         49.16       0.2128          5
-3      40   391                 7.197     15.54          1.61        1449         46.01       0.3562          5
-4      46   747.1               56.68     58.83          0.4199      1492         47.38       0.06248         5
-5      34   101                 32.51     35.69          0.5943      1523         48.33       0.4538          5
-6      30   73.7                1.537     9.198          1.531       1559         49.49       0.1571          5
-7      32   8.624               28.67     40.05          2.367       1468         46.61       0.2453          5
-8      54   959.8               68.65     83.79          2.73        1450         46.04       0.3145          5
-9      44   606.2               0.1174    13.6           2.372       1529         48.53       0.0393          5
-10     30   48.16               106.5     107.4          0.2176      1593         50.57       0.5442          5
-11     25   306.8               11.12     39.67          5.748       1523         48.34       0.1129          5
-12     33   53.55               23.21     29.7           1.225       1605         50.97       0.123           5
-13     24   377                 16.9      17.18          0.3192      1532         48.65       0.2152          5
-14     45   609.4               0.005563  5.109          1.098       1444         45.83       0.2765          5
-15     29   87.03               24        25.31          0.3073      1409         44.74       0.168           5
-16     39   376                 7.682     19.78          2.273       1550         49.2        0.08573         5
-17     39   344.1               8.56      21.02          2.447       1504         47.75       0.4825          5
-18     26   202.8               30.94     32.1           0.2282      1338         42.47       0.1111          5
-19     30   125.1               59.75     64.21          0.911       1434         45.53       0.3753          5
-20     25   234.1               22.69     29.86          1.601       1279         40.61       0.2101          5
-21     30   92.41               22.84     25.42          0.5397      1509         47.91       0.326           5
-22     34   138.3               21.48     33.89          2.979       1474         46.81       0.07458         5
-23     37   257.6               20.85     36.22          2.53        1385         43.95       0.2923          5
-24     28   171.8               6.755     13.82          1.563       1421         45.12       0.4529          5
+1      30   18.13               79.5      93.76          0.8123      1722         54.67       0.4658          5
+2      22   565.6               5.362     15.47          1.688       1856         58.92       0.1944          5
+3      28   168                 8.804     14.22          0.7006      1650         52.38       0.3762          5
+4      17   774.9               17.39     27.02          1.483       1712         54.36       0.07914         5
+5      43   643.8               20.81     27.15          0.9958      1693         53.74       0.4117          5
+6      10   1053                114.1     114.4          0.2396      1714         54.41       0.1573          5
+7      44   675                 10.88     32.24          3.651       1751         55.58       0.1993          5
+8      17   716.7               61.09     67.48          0.9693      1679         53.29       0.3493          5
+9      37   311.5               21.97     40.86          2.649       1908         60.56       0.01715         5
+10     38   361.7               37.96     44.69          0.9285      1988         63.13       0.5381          5
+11     32   36.98               5.473     14.87          1.415       1770         56.2        0.105           5
+12     30   31.96               51.79     57.16          0.8225      1752         55.62       0.0939          5
+13     21   542.8               35.82     56.67          3.352       1752         55.62       0.166           5
+14     40   445.9               15.18     25.5           1.522       1750         55.56       0.2335          5
+15     37   312                 25.99     49.58          3.755       1686         53.53       0.177           5
+16     25   323.5               47.75     56.97          1.407       1817         57.68       0.08065         5
+17     46   760.8               23.91     44.13          3.131       1737         55.14       0.4546          5
+18     47   743.8               2.385     4.401          0.2421      1521         48.27       0.1109          5
+19     54   1041                146       153.9          1.268       1656         52.56       0.3472          5
+20     20   573.2               2.383     15.29          1.781       1582         50.23       0.2312          5
+21     49   914.8               34.72     40.72          0.9173      1730         54.91       0.2771          5
+22     39   383.5               5.878     14.82          1.356       1638         51.99       0.07501         5
+23     24   367.1               25.05     31.85          1.006       1672         53.07       0.2658          5
+24     63   1731                39.06     41.54          0.08945     1692         53.7        0.4107          5
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 
 fast_hot
 --------
 
-24 of 24 samples gave figures, worst offset_uv 47.72 (0 over 150), worst offset_duty_uv 59.65 (0 over 150), worst ripple_mvpp 13.82 (1 over 10), codes 25 to 50 (0 at an end of the range).
+24 of 24 samples gave figures, worst offset_uv 62.34 (0 over 150), worst offset_duty_uv 70.35 (0 over 150), worst ripple_mvpp 9.411 (0 over 10), codes 14 to 58 (0 at an end of the range).
 
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 sample code offset_untrimmed_uv offset_uv offset_duty_uv ripple_mvpp dac_range_uv dac_step_uv dnl_worst_steps transients
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
-1      25   329.7               14.88     27.78          7.431       1625         51.57       0.4593          5
-2      30   91.44               11.56     18.28          3.738       1658         52.63       0.1924          5
-3      39   329.4               41.88     49.06          3.966       1567         49.74       0.3742          5
-4      44   612.9               26.17     28.06          1.068       1609         51.09       0.07835         5
-5      33   104.2               20.26     23.09          1.536       1632         51.81       0.4088          5
-6      30   53.27               26.3      33.16          3.865       1656         52.58       0.1557          5
-7      32   19.72               3.322     13.05          5.583       1595         50.64       0.1971          5
-8      50   889.8               36.68     48.57          6.655       1589         50.45       0.346           5
-9      42   532.7               14.14     25.03          5.728       1642         52.12       0.01699         5
-10     29   109.9               14.97     15.7           0.5668      1678         53.26       0.5386          5
-11     26   263.9               21.79     56.39          13.82       1635         51.9        0.1039          5
-12     33   84.38               3.625     9.075          2.992       1692         53.7        0.09391         5
-13     25   335.6               1.854     3.291          0.8289      1633         51.85       0.1652          5
-14     43   538.4               28.97     33.41          2.544       1571         49.87       0.2294          5
-15     29   87.71               36.89     37.87          0.6386      1578         50.1        0.1755          5
-16     38   334.6               2.93      12.5           5.428       1647         52.29       0.07932         5
-17     38   282.1               47.72     59.65          5.971       1616         51.3        0.4501          5
-18     27   199.7               14.13     15.04          0.5235      1499         47.6        0.1097          5
-19     31   45.01               21.95     26.02          2.357       1587         50.37       0.345           5
-20     27   223.9               19.38     25.44          3.683       1464         46.48       0.2286          5
-21     31   33.18               7.472     9.515          1.205       1626         51.61       0.2746          5
-22     33   85.25               9.213     22.41          7.231       1581         50.19       0.07427         5
-23     35   191.4               22.92     32.83          5.895       1521         48.3        0.2627          5
-24     28   175.5               5.404     11.86          3.674       1580         50.16       0.4057          5
+1      30   96.84               4.381     6.934          2.156       1721         54.65       0.4611          5
+2      24   434.8               3.579     12.92          4.442       1826         57.97       0.1924          5
+3      29   114.4               12.26     16.11          1.731       1675         53.18       0.3723          5
+4      19   626                 62.34     70.35          3.673       1734         55.03       0.07833         5
+5      40   499.2               29.66     35.35          2.603       1722         54.66       0.4076          5
+6      14   941.1               25.25     25.96          0.403       1735         55.07       0.1558          5
+7      42   576.3               1.857     26.68          9.106       1744         55.36       0.1974          5
+8      19   651                 29.14     34.26          2.311       1712         54.35       0.3459          5
+9      37   307.9               16.23     28.66          7.069       1855         58.87       0.01698         5
+10     37   345.9               27.35     32.37          2.216       1892         60.05       0.5383          5
+11     32   43.45               13.1      21.36          3.658       1768         56.13       0.1039          5
+12     30   96.05               11.65     16.83          2.039       1767         56.11       0.09315         5
+13     23   485.9               17.44     34.76          8.146       1752         55.61       0.1647          5
+14     38   393.9               37.79     43.29          3.541       1746         55.43       0.2279          5
+15     36   262.8               19.8      39.99          9.411       1739         55.21       0.1752          5
+16     26   321.8               8.618     15.85          3.269       1791         56.85       0.07985         5
+17     44   696.1               14.96     32.08          7.753       1741         55.28       0.4499          5
+18     44   613.9               22.23     23.36          0.5569      1602         50.85       0.1098          5
+19     50   985                 23.25     25.4           3.145       1707         54.2        0.3456          5
+20     22   471.8               19.81     28.54          3.948       1642         52.13       0.2288          5
+21     45   744.1               11.29     15.54          2.431       1746         55.43       0.2744          5
+22     38   319.6               22.93     30.63          3.458       1669         52.97       0.07426         5
+23     25   341.8               2.575     8.887          2.353       1684         53.46       0.2632          5
+24     58   1442                15.13     15.32          0.2502      1730         54.92       0.4011          5
 ====== ==== =================== ========= ============== =========== ============ =========== =============== ==========
 

@@ -70,6 +70,8 @@ def main(argv=None):
     parser.add_argument("--cm", default="build/model_cm")
     parser.add_argument("--samples", default="build/model_samples")
     parser.add_argument("--out", default="doc/model.rst")
+    parser.add_argument("--about", default="the working tree it was run in",
+                        help="which circuits and benches the runs used, for the record")
     args = parser.parse_args(argv)
     cm_table, cm_failures = cm_rows(args.cm)
     samples_table, sample_failures = sample_rows(args.samples)
@@ -81,13 +83,16 @@ def main(argv=None):
             f"    signoff sim signoff/thumbtrim.toml model --corner C --at vcm=0.8,0.9,1.0 -j 3 --out {args.cm}/C", "",
             "and::", "",
             f"    signoff sim signoff/thumbtrim.toml model --corner fast_hot --samples 8 -j 4 --out {args.samples}", "",
-            "and writes this file with ``python3 -m model.record``. The ota is extracted, and the bias, trim",
-            "DAC, clock generator and passives are schematic.", "",
+            "and writes this file with::", "",
+            f"    python3 -m model.record --cm {args.cm} --samples {args.samples} --out {args.out} --about \"{args.about}\"",
+            "", f"The runs used {args.about}.",
+            "The ota is extracted, and the bias, trim DAC, clock generator and passives are schematic.", "",
             "Bandwidth over the common-mode range", "-" * 36, "",
             "The held bandwidth is the transistors' .ac of the whole macro after the filter, set against the",
             "model's. The running bandwidth is the model's alone, with the running noise gain that the bench",
             "measures at that point; the transistors' running gain at 1 MHz comes from the same bench's",
-            "running transient.", "", cm_table]
+            "running transient. slow_cold and slow_cold_high_cm differ only in the common mode, so",
+            "their rows coincide once it is swept.", "", cm_table]
     if cm_failures:
         text += ["Runs that gave no figures:", ""] + [f"- {failure}" for failure in cm_failures] + [""]
     text += ["", "Ripple on mismatch samples", "-" * 26, "",

@@ -107,7 +107,7 @@ def rst_table(header, rows):
     return "\n".join(lines + [rule]) + "\n"
 
 
-def record(run, count, command):
+def record(run, count, command, about):
     check_rows, draw_rows, notes = [], [], []
     for corner in CORNERS:
         samples = corner_samples(run, corner)
@@ -122,18 +122,19 @@ def record(run, count, command):
         measured = np.array([sample["offset_uv"] for _, sample in samples])
         codes, offsets = draw(samples, count)
         magnitude = np.abs(offsets) * 1e6
-        ends = int(np.sum((codes == 0) | (codes == CODES - 1)))
+        end = (codes == 0) | (codes == CODES - 1)
         over = int(np.sum(magnitude > LIMIT_UV))
+        over_inside = int(np.sum((magnitude > LIMIT_UV) & ~end))
         # worst of as many drawn samples as the trim bench ran, over many such sets
         sets = magnitude[: (count // len(samples)) * len(samples)].reshape(-1, len(samples)).max(axis=1)
         check_rows.append([corner, str(len(samples)), f"{measured.max():.0f}", f"{np.median(sets):.0f}",
                            f"{np.percentile(sets, 10):.0f} to {np.percentile(sets, 90):.0f}", f"{worst_gap:.1f}"])
         draw_rows.append([corner, str(count), f"{np.std(offsets) * 1e6:.0f}", f"{np.percentile(magnitude, 99):.0f}",
-                          f"{magnitude.max():.0f}", str(over), str(ends)])
+                          f"{magnitude.max():.0f}", str(over), str(over_inside), str(int(np.sum(end)))])
     text = ["Trimmed offset from the offset model", "=" * 37, "",
             "The trimmed offset is drawn over many samples from the spreads that the trim bench measured,",
             "using the offset model and the same code search as the trim bench. The trim bench's samples come",
-            f"from the run folder {run}, and the record was written by::", "", f"    {command}", "",
+            f"from the run folder {run} ({about}), and the record was written by::", "", f"    {command}", "",
             "Each corner's untrimmed offset at the trim condition, drift to the corner, change of the DAC",
             "step and running scale are drawn jointly normal with the covariance of that corner's samples,",
             "and each held bit weight is the DAC's common scale times its mean plus its own mismatch, drawn",
@@ -152,7 +153,7 @@ def record(run, count, command):
     text += ["Drawn samples", "-" * 13, "",
              f"Drawn with seed {SEED}. A sample over {LIMIT_UV:.0f} uV, or trimmed to code 0 or 63, fails.", "",
              rst_table(["corner", "drawn", "sigma (uV)", "99th percentile (uV)", "worst (uV)",
-                        f"over {LIMIT_UV:.0f} uV", "at an end code"], draw_rows)]
+                        f"over {LIMIT_UV:.0f} uV", "of them inside the range", "at an end code"], draw_rows)]
     return "\n".join(text)
 
 
@@ -161,9 +162,12 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/thumbtrim")
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--out", default="doc/offset_model.rst")
+    parser.add_argument("--about", default="the last whole signoff run left there",
+                        help="which run made the folder, for the record")
     args = parser.parse_args(argv)
-    command = f"python3 -m model.trimmed --run {args.run} --samples {args.samples} --out {args.out}"
-    text = record(args.run, args.samples, command)
+    command = (f"python3 -m model.trimmed --run {args.run} --samples {args.samples} --out {args.out} "
+               f"--about \"{args.about}\"")
+    text = record(args.run, args.samples, command, args.about)
     Path(args.out).write_text(text)
     print(text)
 

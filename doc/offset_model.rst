@@ -1,0 +1,47 @@
+Trimmed offset from the offset model
+=====================================
+
+The trimmed offset is drawn over many samples from the spreads that the trim bench measured,
+using the offset model and the same code search as the trim bench. The trim bench's samples come
+from the run folder build/signoff/thumbtrim (the signoff run of .ci/run on a clean clone of commit 77b2440), and the record was written by::
+
+    python3 -m model.trimmed --run build/signoff/thumbtrim --samples 1000 --out doc/offset_model.rst --about "the signoff run of .ci/run on a clean clone of commit 77b2440"
+
+Each corner's untrimmed offset at the trim condition, drift to the corner, change of the DAC
+step and running scale are drawn jointly normal with the covariance of that corner's samples,
+and each held bit weight is the DAC's common scale times its mean plus its own mismatch, drawn
+independently. The drift is the bench's final run less the
+model's DAC part, so it also holds the model's own error at the trim condition.
+The spreads rest on the few samples that the trim bench ran at each corner, so a sigma is
+known to about a quarter of its value.
+
+Against the trim bench
+----------------------
+
+The worst measured sample is set against the worst of as many drawn samples, over the
+drawn sets. The last column is the largest difference between the bench's trimmed offset and
+the same sample's parameters put through the composition.
+
+================= ======= =================== ======================== =========================== ====================
+corner            samples worst measured (uV) worst drawn, median (uV) worst drawn, 10 to 90% (uV) composition gap (uV)
+================= ======= =================== ======================== =========================== ====================
+typical           8       28                  26                       22 to 31                    0.0
+slow_cold         8       93                  71                       43 to 260                   2.3
+slow_cold_high_cm 8       114                 99                       70 to 144                   2.2
+fast_hot          8       62                  47                       32 to 60                    2.8
+================= ======= =================== ======================== =========================== ====================
+
+
+Drawn samples
+-------------
+
+Drawn with seed 1. A sample over 150 uV, or trimmed to code 0 or 63, fails.
+
+================= ===== ========== ==================== ========== =========== ======================== ==============
+corner            drawn sigma (uV) 99th percentile (uV) worst (uV) over 150 uV of them inside the range at an end code
+================= ===== ========== ==================== ========== =========== ======================== ==============
+typical           1000  30         34                   493        4           0                        13
+slow_cold         1000  65         296                  867        18          1                        27
+slow_cold_high_cm 1000  55         150                  484        10          4                        21
+fast_hot          1000  23         61                   213        1           0                        6
+================= ===== ========== ==================== ========== =========== ======================== ==============

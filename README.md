@@ -38,42 +38,42 @@ simulated with its extracted netlist.
 
 ## Results
 
-Figures are from one run of .ci/run on a clean clone (commit 2b7e434), read from
-build/signoff/thumbtrim/spec/values.csv and build/signoff/ota/spec/values.csv of its two
-`signoff run` commands. A second run, on a fresh clone of commit 2fbf455 with an empty HOME
-(a change of measurement code, tests and the ota_open bench's loads only), gave the same least
-and greatest value of every row at every corner. In every row of the macro the ota is its extracted netlist
-(transistors with the drawn junctions and the wires' capacitance to ground and between nets,
-no wire resistance), and the bias, trim DAC and clock generator are schematic with junction
-areas and estimated wire loads, as are the resistors, Cf and filter of thumbtrim_open.
-signoff's status column reads "on the schematic" for these rows because those three blocks
-are; its report names them as the blocks simulated with no layout extracted. A worst figure
-is over the 8 mismatch samples at that corner. slow_cold_high_cm is slow_cold with a 1.0 V
-shunt common mode.
+Figures are from one run of .ci/run on a clean clone of commit 77b2440 with an empty HOME,
+read from build/signoff/thumbtrim/spec/values.csv and build/signoff/ota/spec/values.csv of its
+two `signoff run` commands, and the datasheet (doc/datasheet.md) is drawn from the same run.
+In every row of the macro the ota is its extracted netlist (transistors with the drawn
+junctions and the wires' capacitance to ground and between nets, no wire resistance), and the
+bias, trim DAC and clock generator are schematic with junction areas and estimated wire loads,
+as are the arrays, Cf and filter of thumbtrim_open. signoff's status column reads "on the
+schematic" for these rows because those three blocks are; its report names them as the blocks
+simulated with no layout extracted. A worst figure is over the 8 mismatch samples at that
+corner. slow_cold_high_cm is slow_cold with a 1.0 V shunt common mode.
 
 | Row | Limit | typical | slow_cold | slow_cold_high_cm | fast_hot |
 |---|---|---|---|---|---|
-| gain error, choppers running (function) | 1.5% | 0.015% | 0.030% | 0.029% | 0.068% |
+| gain error, choppers running (function) | 1.5% | 0.015% | 0.030% | 0.030% | 0.068% |
 | gain error, held, lines included (ac) | 1.5% | 0.005% | 0.041% | 0.041% | 0.058% |
 | bandwidth after the filter, held (ac) | 1 MHz | 1.68 MHz | 1.39 MHz | 1.42 MHz | 2.01 MHz |
 | bandwidth after the filter, running, six tones (sine) | 1 MHz | 1.47 MHz | 1.16 MHz | 1.15 MHz | 1.83 MHz |
+| model against transistors, held bandwidth after the filter (model) | 10% | 2.1% | 1.9% | 1.9% | 2.2% |
+| gain at 1 MHz, running, one 20 mV sine (sine1, reported) | | -1.48 dB | -2.30 dB | -2.35 dB | -0.99 dB |
 | phase margin, differential loop | 55 deg | 88 deg | 88 deg | 87 deg | 87 deg |
 | phase margin, common-mode loop | 55 deg | 65 deg | 67 deg | 66 deg | 63 deg |
 | loop gain at +-0.4 V a side | 80 dB | 86.8 dB | 86.4 dB | 87.0 dB | 83.8 dB |
-| offset after trim, worst of 8 samples | 150 uV | 28 uV | 90 uV | 118 uV | 61 uV |
-| offset after trim at 50.3% and 49.7% clock duty, worst of 8 | 150 uV | 34 uV | 100 uV | 118 uV | 69 uV |
-| offset before trim, worst of 8 (reported) | | 1.06 mV | 1.25 mV | 1.05 mV | 0.94 mV |
-| DAC range at the shunt, running, smallest of 8 | 1 mV | 1.66 mV | 1.73 mV | 1.65 mV | 1.67 mV |
+| offset after trim, worst of 8 samples | 150 uV | 28 uV | 93 uV | 114 uV | 62 uV |
+| offset after trim at 50.3% and 49.7% clock duty, worst of 8 | 150 uV | 34 uV | 101 uV | 114 uV | 70 uV |
+| offset before trim, worst of 8 (reported) | | 1.06 mV | 1.24 mV | 1.05 mV | 0.94 mV |
+| DAC range at the shunt, running, smallest of 8 | 1 mV | 1.66 mV | 1.73 mV | 1.65 mV | 1.68 mV |
 | codes from the trimmed code to the nearer end, least of 8 | 1 | 12 | 10 | 10 | 14 |
 | DAC full-scale weight, held, -20 and 110 C against 27 C | 10% | 2.8% | 2.6% | 2.3% | 2.9% |
 | untrimmed offset against codes 31 and 32, 2 samples | 30 uV | | | | 3.7 uV |
-| ripple after the filter, worst of 8 samples | 10 mV pp | 5.7 mV | 3.5 mV | 3.7 mV | 9.2 mV |
+| ripple after the filter, worst of 8 samples | 10 mV pp | 5.7 mV | 3.5 mV | 3.7 mV | 9.1 mV |
 | residual of a trimmed 500 uV offset, nominal sample | 1.1 half steps | 0.09 | | | |
 | settling of a 0.8 V step to 1%, running | 1.2 us | 0.47 us | 0.59 us | 0.60 us | 0.38 us |
 | supply current | 2 mA | 0.47 mA | | | |
 | start-up after 1 us and 100 us ramps | 20 us | 1.0 us | 1.3 us | 1.3 us | 1.1 us |
 | noise at 10 MHz, held, .noise estimate (stretch) | 35 nV/rtHz | 33.9 | 34.9 | 36.1 | 35.6 |
-| DC CMRR, worst of 8 samples (stretch) | 80 dB | 64.7 dB | | | |
+| DC CMRR, worst of 8 samples (stretch) | 80 dB | 65.1 dB | | | |
 | held input-referred offset, sigma of 8 (stretch, budget) | 0.8 mV | 1.42 mV | | | |
 | ota open-loop gain, extracted ota alone with its loads (ota_open, signoff/ota.toml) | 90 dB | 114.2 dB | 113.9 dB | 114.6 dB | 108.6 dB |
 | ota area, drawn cell's bounding box (stretch, reported) | | 30,859 um2 | | | |
@@ -83,31 +83,57 @@ shunt common mode.
 The gmid rows judge the gm/ID tables against ngspice and involve no circuit of the macro.
 signoff/ota.toml ended SIGNOFF PASS: DRC with no error, LVS matched, extraction, the row
 above at the four corners, and its planted layout fault caught by LVS. signoff/thumbtrim.toml
-ended SIGNOFF OPEN: the model row (model_bandwidth) has no bench yet, and the stretch rows
-noise, CMRR and held offset are missed. With Cf still at 15 fF, the extracted ota (with the
-sizes it was drawn at) gave 4 to 11% less running bandwidth than the schematic build of
-commit c3d1d3b (signoff sim sine at each corner), and a held offset sigma of 1.42 against
-1.26 mV. Cf then went to 35 fF to bring the worst ripple at fast_hot from 10.57 to 9.2 mV, at
-5% of running bandwidth (doc/failures.rst); the noise estimate at 10 MHz rose with it, from
-35.6 to 36.1 nV/rtHz at slow_cold_high_cm, probably because it is referred to the input
-through the signal gain, which Cf lowers at 10 MHz. The mismatch draw follows the order of instances, and the extracted ota has different instances
-from the schematic, so sample numbers do not match between the two builds.
+ended SIGNOFF PASS, with both planted circuit faults caught, and with the stretch rows noise,
+CMRR and held offset missed as notes (they stand in signoff/pending with their figures). The
+filter was moved into its own subcircuit for the model's block runs, which changes the order
+of instances and with it each sample's mismatch draw, so sample numbers and worst figures
+differ slightly from the runs of earlier commits.
 
-The first run took 126.4 CPU minutes in all (user and system time of every command, printed
-by .ci/run) and 26 minutes of wall time on an 8-core machine of this project's kind (Debian 13,
-ngspice 45) with nothing else running; the second took 123.3 CPU minutes and 25 minutes.
-In the first, signoff/thumbtrim.toml took 116.7 CPU minutes, of which the trim bench took 84.7
-(32 samples, five running transients each, each sample's operating
-points started from its own nodeset); the gm/ID tables, the tests and signoff/ota.toml took
-the rest. .ci/run fails above 200 CPU minutes, which keeps a 2-core run inside CI's 120-minute
-limit.
+The run took 173.8 CPU minutes in all (user and system time of every command, printed by
+.ci/run), of which signoff/thumbtrim.toml took 163.6, while a yield run of 4 simulations at a
+time shared the same 8-core machine (Debian 13, ngspice 45). .ci/run fails above 200 CPU
+minutes, which keeps a 2-core run inside CI's 120-minute limit.
 
-The records outside CI (doc/yield.rst, doc/crossings.rst) were made with the schematic build
-of commit 0797e1d, before the ota was drawn, and have not been rerun on the extracted ota.
-The yield run met the offset, offset_duty and code-margin limits on all 72 samples (worst
-trimmed offset 107 uV at slow_cold_high_cm), but one sample of 24 at fast_hot had 13.8 mV of
-ripple, which stands in signoff/pending. Every block bench passed at every crossing, and
-every row printed there was met.
+Outside CI, make yield was rerun with the ota extracted (commit 77b2440's circuits and trim
+bench, doc/yield.rst). Its 72 samples met the offset and ripple rows (worst trimmed offset
+146 uV at slow_cold_high_cm, worst ripple 9.41 mV at fast_hot), but one sample reached
+153.9 uV at the duty limits at slow_cold_high_cm and one needed code 63 at both slow corners.
+Both stand in signoff/pending, and make offset-model puts the share of such samples at 0.6 to
+2.7% (doc/offset_model.rst). doc/crossings.rst was made with the schematic build of commit
+0797e1d, before the ota was drawn, and has not been rerun; every block bench passed at every
+crossing there, and every row printed there was met.
+
+Of the gm/ID tool's lookups, 40 of about 33,000 at L 0.26 um or shorter, mostly at widths of
+0.5 to 1.25 um, miss ngspice by more than 2% in gm/ID (worst 3.7%, fu within 8.3%). The
+project's sized stages and the gmid bench's four cases are within 0.9%, which is what the
+gmid rows judge.
+
+## Model
+
+model/loop.py is the macro's behavioural model, written as its equations on one half circuit:
+the ota as two poles (DC gain, gain-bandwidth and a second pole), the input array and the
+feedback string with Cf as transfer admittances, the summing node's capacitance, the loop
+gain, the closed loop and the two-section filter. Running, the input chopper's switched charge
+is a conductance from each summing node to the midpoint, set by the running noise gain that a
+running block run measures (the trim DAC's step running against held). The same loop gives the
+ripple of a chopped offset at the clock's odd harmonics and, with the ota's .noise block run
+and the resistors' thermal noise, an estimate of the held input noise. model/offset.py holds
+the offset against the trim code, and model/trimmed.py draws trimmed offsets from the trim
+bench's measured spreads.
+
+The model bench (python3 -m model.bench) runs the block runs at the corner on the netlist that
+signoff gives it (the ota extracted): the ota with the bias cell and the trim DAC, held, with
+its loads in the macro (.ac and .noise), and the passives of the top cell (.op and .ac). It
+then runs the whole macro held (.ac and .noise, and operating points at two codes and in both
+chopper phases) and running (one transient with two tones and a step of the trim code). It
+prints bw_error_pct for the model_bandwidth row, and beside it the model's and the
+transistors' gain error, running gain at 1 and 2 MHz, ripple and noise. In the run above the
+held bandwidth error was 1.9 to 2.2%, the running gain at 1 and 2 MHz was within 2.7% of the
+transistors', and the noise within 0.6%. The bench also runs the held macro again from the node
+voltages of ngspice's transient fallback by Newton iteration alone, and fails if its bandwidth,
+gain error or noise moves by more than 0.5%. The ac, loop, step and noise benches take their
+operating point from the same fallback at typical and the slow corners, and in the run the
+figures moved by at most 0.003%.
 
 ## Layout
 
@@ -183,13 +209,20 @@ The tests:
 sign-off row of both configurations. `.ci/run` installs
 what it uses and runs all of it, and prints the CPU time of each bench and of the whole run.
 
-Two records are too long for CI and are make targets whose results, failures included, are
-written to doc/ with the commands that made them:
+Records too long for CI are make targets whose results, failures included, are written to
+doc/ with the commands that made them:
 
 | Target | Runs | Record |
 |---|---|---|
 | `make yield` | the trim bench on mismatch samples 1 to 24 at slow_cold, slow_cold_high_cm and fast_hot | doc/yield.rst |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that no locked corner covers, the sine, loop and trim benches with the passives against the transistors, and the trimmed offset at 1.89 V with 0.8 V and at 1.71 V with 1.0 V | doc/crossings.rst |
+| `make model-record` | the model bench at every corner over the shunt common mode 0.8, 0.9 and 1.0 V, and on mismatch samples 1 to 8 at fast_hot | doc/model.rst |
+| `make offset-model` | the trimmed offset of 1000 samples drawn from the spreads of the last signoff run's trim samples, set first against those samples | doc/offset_model.rst |
+
+`make plots` draws the datasheet's curves from the last signoff run (build/signoff/thumbtrim),
+with doc/plots.py, and `python3 doc/characteristics.py` prints its table of electrical
+characteristics from the same run. Both need a whole `signoff run`, and plots needs
+matplotlib, which the target installs.
 
 ## Sign-off
 
@@ -199,6 +232,16 @@ holds each figure to its row (signoff/thumbtrim.toml), and for the drawn ota it 
 LVS, extraction and the ota's own row at the corners of signoff/ota.limits.toml
 (signoff/ota.toml). Only a run whose last line is SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has failed only rows that stand in signoff/pending with their reasons.
+
+Each configuration also plants its faults in a copy of the project and requires the named row
+or check to fail there. The patches are in tests/cases/, and each begins by saying that it is
+a deliberate test bug:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| crossed_chopper_gate (signoff/ota.toml) | one input-chopper switch drawn to the wrong gate of the pair | lvs |
+| filter_resistor_decade | the ripple filter's first resistor typed a decade long (64 kohm), which also moves the model's bandwidth | row bandwidth |
+| dac_reference_all_ptat | the DAC reference's CTAT branch drawn from the beta multiplier's gate | row dac_drift |
 
 ## Layout of the repository
 
@@ -210,8 +253,9 @@ that ends SIGNOFF OPEN has failed only rows that stand in signoff/pending with t
 | gmid/ | gm/ID sweep, tables, lookups and sizing (Jespers and Murmann, Systematic Design of Analog CMOS Circuits, chapter 3) |
 | benches/ | sign-off benches; benches/blocks/ holds block benches run outside sign-off |
 | measure/ | measurements that the benches' post scripts run |
-| trim/, model/ | the production trim and its offset-against-code model |
+| trim/ | the production trim bench and its code search |
+| model/ | the behavioural model, its bench, and the records drawn from it |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures, and the yield and crossing records |
+| doc/ | datasheet and its plot and table generators, design review, design failures, and the records |
 | records/ | the writers of the records and the crossing corners |
-| tests/ | tests of the tool, the measurements, the trim and the layout script; tests/cases/ holds the planted fault's patch |
+| tests/ | tests of the tool, the measurements, the trim, the model and the layout script; tests/cases/ holds the planted faults' patches |
