@@ -359,3 +359,23 @@ belongs to the summing node. The passives block run now drives each array from e
 the model takes the transfer capacitances across and the ends' capacitances at the summing
 node. The error fell to 2.1% at typical and 1.9 to 2.2% at the other corners (model bench, one
 run at each corner, ota extracted).
+
+Yield misses with the ota extracted
+-----------------------------------
+
+make yield, rerun with the ota extracted (commit 77b2440, doc/yield.rst), met the offset and
+ripple rows on all 72 samples but missed two others. Sample 19 gave 153.9 uV at the duty
+limits at slow_cold_high_cm against the 150 uV of offset_duty (146 uV at 50% duty), and 4.6 uV
+at slow_cold, the same process and temperature at a common mode of 0.8 V. Its untrimmed offset
+therefore moves by about 140 uV between 0.8 and 1.0 V. Its held CMRR at slow_cold_high_cm
+is 64.8 dB (cmrr bench on samples 1 to 24, 15 of which are under the stretch row's 80 dB),
+which accounts for 115 uV of it, so the cause is the common-mode rejection that the stretch
+row cmrr holds. That rejection is not the resistors' as the plan expected: with ideal
+resistors in place of the input arrays and feedback strings, in a scratch copy, the held CMRR
+on samples 1 to 24 spread the same (63.3 to 99.9 dB against 63.7 to 98.0 dB; the draws differ,
+because the instances do), so the ota's own conversion of common mode to differential sets it. Sample 24 has an untrimmed offset of -1.74 mV at the trim condition and needed
+code 63 at slow_cold and slow_cold_high_cm, against a DAC range of 1.65 to 1.95 mV; its
+trimmed offset was 47 uV, but an end code fails the part. Neither is fixed yet. The draw of
+make offset-model suggests that a DAC range 25% wider would remove most end codes, and that
+the common-mode term must fall before the step can grow (doc/offset_model.rst). Both stand in
+signoff/pending.

@@ -45,3 +45,24 @@ slow_cold         1000  65         296                  867        18          1
 slow_cold_high_cm 1000  55         150                  484        10          4                        21
 fast_hot          1000  23         61                   213        1           0                        6
 ================= ===== ========== ==================== ========== =========== ======================== ==============
+
+
+A wider DAC
+-----------
+
+The same draws with every bit weight scaled, as a guide to the DAC's sizing and not a run of
+any circuit. A wider range leaves fewer samples at an end code but a coarser step, whose
+half is added to the drift.
+
+================= =================== ============================ ============== ====================
+corner            DAC range scaled by over 150 uV inside the range at an end code 99th percentile (uV)
+================= =================== ============================ ============== ====================
+typical           1.25                0                            2              35
+typical           1.5                 0                            0              44
+slow_cold         1.25                0                            4              116
+slow_cold         1.5                 0                            0              114
+slow_cold_high_cm 1.25                8                            3              144
+slow_cold_high_cm 1.5                 14                           0              157
+fast_hot          1.25                0                            0              64
+fast_hot          1.5                 0                            0              70
+================= =================== ============================ ============== ====================

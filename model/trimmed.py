@@ -29,6 +29,8 @@ from trim.search import search
 
 CORNERS = ("typical", "slow_cold", "slow_cold_high_cm", "fast_hot")
 LIMIT_UV = 150.0
+# the DAC's range scaled in the draw alone, as a guide to its sizing
+DAC_SCALES = (1.25, 1.5)
 SEED = 1
 WEIGHTS = re.compile(r"^trim: held bit weights ((?:[-+0-9.eE]+ ){%d})uV" % BITS)
 NEEDED = ("offset_uv", "offset_signed_uv", "untrimmed_trim_uv", "drift_uv", "scale", "dac_step_uv",
@@ -77,13 +79,13 @@ def parameters(sample):
             sample["dac_step_uv"] / sample["dac_step_trim_uv"] - 1, sample["scale"])
 
 
-def draw(samples, count, seed=SEED):
-    """count drawn samples: codes and offsets at the corner, V."""
+def draw(samples, count, seed=SEED, dac_scale=1.0):
+    """count drawn samples: codes and offsets at the corner, V, with the bit weights times dac_scale."""
     generator = np.random.default_rng(seed)
     table = np.array([parameters(sample) for _, sample in samples])
     joint = generator.multivariate_normal(table.mean(axis=0), np.cov(table, rowvar=False), size=count)
     # each bit weight: the DAC's common scale times the mean weight, plus the bit's own mismatch
-    weights = np.array([sample["weights"] for _, sample in samples])
+    weights = dac_scale * np.array([sample["weights"] for _, sample in samples])
     mean = weights.mean(axis=0)
     common = weights.sum(axis=1) / mean.sum()
     own = weights - np.outer(common, mean)
@@ -108,9 +110,15 @@ def rst_table(header, rows):
 
 
 def record(run, count, command, about):
-    check_rows, draw_rows, notes = [], [], []
+    check_rows, draw_rows, scaled_rows, notes = [], [], [], []
     for corner in CORNERS:
         samples = corner_samples(run, corner)
+        for dac_scale in DAC_SCALES:
+            codes, offsets = draw(samples, count, dac_scale=dac_scale)
+            end = (codes == 0) | (codes == CODES - 1)
+            inside = int(np.sum((np.abs(offsets) * 1e6 > LIMIT_UV) & ~end))
+            scaled_rows.append([corner, f"{dac_scale:g}", str(inside), str(int(np.sum(end))),
+                                f"{np.percentile(np.abs(offsets), 99) * 1e6:.0f}"])
         # the trim bench's own samples through the same composition
         worst_gap = 0.0
         for label, sample in samples:
@@ -153,7 +161,13 @@ def record(run, count, command, about):
     text += ["Drawn samples", "-" * 13, "",
              f"Drawn with seed {SEED}. A sample over {LIMIT_UV:.0f} uV, or trimmed to code 0 or 63, fails.", "",
              rst_table(["corner", "drawn", "sigma (uV)", "99th percentile (uV)", "worst (uV)",
-                        f"over {LIMIT_UV:.0f} uV", "of them inside the range", "at an end code"], draw_rows)]
+                        f"over {LIMIT_UV:.0f} uV", "of them inside the range", "at an end code"], draw_rows), "",
+             "A wider DAC", "-" * 11, "",
+             "The same draws with every bit weight scaled, as a guide to the DAC's sizing and not a run of",
+             "any circuit. A wider range leaves fewer samples at an end code but a coarser step, whose",
+             "half is added to the drift.", "",
+             rst_table(["corner", "DAC range scaled by", f"over {LIMIT_UV:.0f} uV inside the range",
+                        "at an end code", "99th percentile (uV)"], scaled_rows)]
     return "\n".join(text)
 
 

@@ -89,10 +89,15 @@ filter was moved into its own subcircuit for the model's block runs, which chang
 of instances and with it each sample's mismatch draw, so sample numbers and worst figures
 differ slightly from the runs of earlier commits.
 
-The run took 173.8 CPU minutes in all (user and system time of every command, printed by
-.ci/run), of which signoff/thumbtrim.toml took 163.6, while a yield run of 4 simulations at a
-time shared the same 8-core machine (Debian 13, ngspice 45). .ci/run fails above 200 CPU
-minutes, which keeps a 2-core run inside CI's 120-minute limit.
+That run took 173.8 CPU minutes in all (user and system time of every command, printed by
+.ci/run), while a yield run of 4 simulations at a time shared the same 8-core machine
+(Debian 13, ngspice 45). A second run, on a fresh clone of commit 0020bc5 (the datasheet,
+records and README only) with nothing else running, gave the same values.csv of both
+configurations, line for line, and took 131.8 CPU minutes and about 29 minutes of wall time.
+Of those, signoff/thumbtrim.toml took 122.3, the trim bench 80.2 (32 samples, five running
+transients each, each sample's operating points started from its own nodeset) and the model
+bench 6.4. .ci/run fails above 200 CPU minutes, which keeps a 2-core run inside CI's
+120-minute limit.
 
 Outside CI, make yield was rerun with the ota extracted (commit 77b2440's circuits and trim
 bench, doc/yield.rst). Its 72 samples met the offset and ripple rows (worst trimmed offset
