@@ -12,12 +12,12 @@
 
 The resistor arrays are distributed RC lines, so their transfer capacitance differs from what
 each end carries to ground: Cf is the feedback string's and cf's transfer capacitance, Cit the
-input array's (a small negative one), and Cs holds the ota's input, the wire and both arrays'
+input array's, which subtracts from its conductance, and Cs holds the ota's input, the wire and both arrays'
 ends at the summing node, each from a block run.
 
 Held, Gsw = 0. Running, the input chopper's switched gate charge acts as a conductance Gsw
 from each summing node to the midpoint, which raises the noise gain 1/beta(0) to NGrun and
-leaves the signal gain Zf/Zin alone. NGrun is measured by a running block run (the trim DAC's
+leaves the signal gain yin/yf alone. NGrun is measured by a running block run (the trim DAC's
 effect running against held, times the held noise gain), not computed from 1/(4 f Cgg), which
 gives about half the real excess (DR24), so
 
@@ -42,12 +42,10 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from model.offset import ModelError
+
 BOLTZMANN = 1.380649e-23
 IDEAL_GAIN = 20.0
-
-
-class ModelError(RuntimeError):
-    pass
 
 
 @dataclass(frozen=True)
