@@ -226,8 +226,9 @@ signoff/thumbtrim.toml in .ci/run.
      - Exists: bench cmrr, 8 samples (row cmrr, stretch). Exists outside CI: the trimmed
        offset at both opposite pairings of supply and common mode, 8 samples each, at most
        43 uV (doc/crossings.rst). With the ota extracted, ideal resistors in place of the
-       arrays left the held CMRR's spread unchanged on 24 samples, so the ota sets it
-       (doc/failures.rst), and one yield sample missed offset_duty by it.
+       arrays left the held CMRR's spread unchanged on 24 samples, and an ideal tail source
+       in the ota's schematic raised it above 123 dB, so the tail's output resistance sets it
+       (doc/failures.rst); one yield sample missed offset_duty by it.
    * - SR2
      - A clock duty error turns the chopped offset into DC offset (Vos x (2D - 1)), and no
        tolerance was set.

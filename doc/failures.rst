@@ -373,7 +373,14 @@ which accounts for 115 uV of it, so the cause is the common-mode rejection that 
 row cmrr holds. That rejection is not the resistors' as the plan expected: with ideal
 resistors in place of the input arrays and feedback strings, in a scratch copy, the held CMRR
 on samples 1 to 24 spread the same (63.3 to 99.9 dB against 63.7 to 98.0 dB; the draws differ,
-because the instances do), so the ota's own conversion of common mode to differential sets it. Sample 24 has an untrimmed offset of -1.74 mV at the trim condition and needed
+because the instances do), so the ota's own conversion of common mode to differential sets it.
+Two more scratch copies simulated the ota's schematic in place of its layout. With the tail
+transistor (L 1, 60 uA) the held CMRR on samples 1 to 24 at slow_cold_high_cm spread from 65.4
+to 107.7 dB, and with an ideal 60 uA source in its place from 123.4 to 164.8 dB. The common
+mode moves the tail's drain, and its current with it, and the change most likely reaches the
+outputs through the mismatch of the unchopped sinks (not separated in these runs), so a tail
+of higher output resistance (longer or cascoded) is the lever. That is a change to the drawn ota and its headroom at 0.8 V and -20 C, and it is
+not built yet. Sample 24 has an untrimmed offset of -1.74 mV at the trim condition and needed
 code 63 at slow_cold and slow_cold_high_cm, against a DAC range of 1.65 to 1.95 mV; its
 trimmed offset was 47 uV, but an end code fails the part. Neither is fixed yet. The draw of
 make offset-model suggests that a DAC range 25% wider would remove most end codes, and that
