@@ -57,7 +57,7 @@ signoff/thumbtrim.toml in .ci/run.
        filter.
      - Exists: tests/test_model.py (a two-pole loop at 60 degrees gives 2.08 MHz after a
        2.2 MHz filter pole); bench model and row model_bandwidth at every corner (1.9 to 2.2%
-       with the ota extracted, one model bench run at each corner).
+       in the signoff run of commit 77b2440, ota extracted).
    * - DR5
      - The switched gate capacitance lowers the running bandwidth below the held one.
      - moderate
@@ -209,7 +209,8 @@ signoff/thumbtrim.toml in .ci/run.
        running against held), and the trimmed-offset draw takes the drift of the unchopped
        terms from the trim bench's samples.
      - Exists: bench model prints the model's running gain at 1 and 2 MHz against the
-       transistors' beside model_bandwidth (within 2.7% at every corner); make offset-model
+       transistors' beside model_bandwidth (within 2.7% at every corner in the signoff run of
+       commit 77b2440, ota extracted); make offset-model
        sets the draw against the trim bench's samples first (doc/offset_model.rst).
    * - DR25
      - DAC units in weak inversion leave up to 0.54 of a step of nonlinearity at the midscale

@@ -358,7 +358,7 @@ network is only 22 fF, and each end carries 32 fF to ground (the input array 25 
 belongs to the summing node. The passives block run now drives each array from each side, and
 the model takes the transfer capacitances across and the ends' capacitances at the summing
 node. The error fell to 2.1% at typical and 1.9 to 2.2% at the other corners (model bench, one
-run at each corner, ota extracted).
+run at each corner, ota extracted), and the signoff run of commit 77b2440 gave the same.
 
 Yield misses with the ota extracted
 -----------------------------------
@@ -371,10 +371,12 @@ therefore moves by about 140 uV between 0.8 and 1.0 V. Its held CMRR at slow_col
 is 64.8 dB (cmrr bench on samples 1 to 24, 15 of which are under the stretch row's 80 dB),
 which accounts for 115 uV of it, so the cause is the common-mode rejection that the stretch
 row cmrr holds. That rejection is not the resistors' as the plan expected: with ideal
-resistors in place of the input arrays and feedback strings, in a scratch copy, the held CMRR
+resistors in place of the input arrays and feedback strings, in a scratch copy of commit
+77b2440's circuits with the ota extracted, the held CMRR
 on samples 1 to 24 spread the same (63.3 to 99.9 dB against 63.7 to 98.0 dB; the draws differ,
 because the instances do), so the ota's own conversion of common mode to differential sets it.
-Two more scratch copies simulated the ota's schematic in place of its layout. With the tail
+Two more scratch copies of the same circuits simulated the ota's schematic in place of its
+extracted netlist. With the tail
 transistor (L 1, 60 uA) the held CMRR on samples 1 to 24 at slow_cold_high_cm spread from 65.4
 to 107.7 dB, and with an ideal 60 uA source in its place from 123.4 to 164.8 dB. The common
 mode moves the tail's drain, and its current with it, and the change most likely reaches the

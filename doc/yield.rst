@@ -5,6 +5,8 @@ Written by records/write.py from the command logs of the runs made by::
 
     signoff sim signoff/thumbtrim.toml trim --corner CORNER --samples 24 -j 4 --out build/yield/CORNER
 
+The runs used the circuits and trim bench of commit 77b2440, with the ota's extracted netlist and the bias, trim DAC, clock generator and passives schematic.
+
 slow_cold
 ---------
 

@@ -19,6 +19,11 @@ GAIN = 20.0
 
 def phasors(time, value, tones, start, length, points=8000):
     """Complex amplitude of each tone over [start, start + length] on a uniform grid."""
+    return tone_fit(time, value, tones, start, length, points)[0]
+
+
+def tone_fit(time, value, tones, start, length, points=8000):
+    """The tones' phasors, and what is left on the grid once they and the mean are fitted out."""
     for tone in tones:
         cycles = length * tone
         if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
@@ -35,8 +40,10 @@ def phasors(time, value, tones, start, length, points=8000):
     columns = [np.ones(points)]
     for tone in tones:
         columns += [np.cos(2 * np.pi * tone * grid), np.sin(2 * np.pi * tone * grid)]
-    solution, *_ = np.linalg.lstsq(np.array(columns).T, sampled, rcond=None)
-    return np.array([complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(tones))])
+    basis = np.array(columns).T
+    solution, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    found = np.array([complex(solution[1 + 2 * k], -solution[2 + 2 * k]) for k in range(len(tones))])
+    return found, sampled - basis @ solution
 
 
 def all_pole(frequency, magnitude, order=ORDER):

@@ -20,20 +20,18 @@ fails if the bandwidth, gain error or noise moves by more than OP_TOLERANCE perc
 """
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from gmid.kit import KitError, run_ngspice
 from measure.ac import bandwidth as measured_bandwidth
 from measure.noise import at_frequency
-from measure.sine import phasors
+from measure.sine import phasors, tone_fit
 from measure.waves import WaveError, figure, read
 from model import blocks
 from model.loop import IDEAL_GAIN, ModelError
-from trim.bench import BenchError, environment, nodeset, top_cells
+from trim.bench import BenchError, environment, fallbacks, nodeset, run_deck, top_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 R_LINE = 100.0          # each shunt line in the benches
@@ -192,13 +190,19 @@ def bit_steps(code_from, code_to, vdd):
             for bit in range(6) if ((code_from ^ code_to) >> bit) & 1]
 
 
+def held_response(stem):
+    """.ac and .noise of the held macro, written to STEM_ac.txt and STEM_noise.txt."""
+    return ["ac dec 40 1k 100meg",
+            "let out_re = real(v(outp) - v(outn))", "let out_im = imag(v(outp) - v(outn))",
+            "let in_re = real(v(sp) - v(sn))", "let in_im = imag(v(sp) - v(sn))",
+            f"wrdata {stem}_ac.txt out_re out_im in_re in_im",
+            "noise v(outp,outn) vshunt dec 20 100k 100meg", "setplot noise1",
+            f"wrdata {stem}_noise.txt inoise_spectrum"]
+
+
 def macro_control(vdd):
-    steps = ["op", "wrnodev macro_nodes.txt", "ac dec 40 1k 100meg",
-             "let out_re = real(v(outp) - v(outn))", "let out_im = imag(v(outp) - v(outn))",
-             "let in_re = real(v(sp) - v(sn))", "let in_im = imag(v(sp) - v(sn))",
-             "wrdata macro_ac.txt out_re out_im in_re in_im",
-             "noise v(outp,outn) vshunt dec 20 100k 100meg", "setplot noise1",
-             "wrdata macro_noise.txt inoise_spectrum", "setplot op1",
+    steps = ["op", "wrnodev macro_nodes.txt"] + held_response("macro") + [
+             "setplot op1",
              "let out_diff = v(outp) - v(outn)", "wrdata held_phase1.txt out_diff",
              f"alter @vclk[dc] = {vdd:g}", "op",
              "let out_diff = v(outp) - v(outn)", "wrdata held_phase2.txt out_diff",
@@ -242,18 +246,7 @@ def running_circuit(vdd):
 
 
 # the held macro again, every operating point started from the first one's node voltages
-NEWTON_CONTROL = """
-op
-ac dec 40 1k 100meg
-let out_re = real(v(outp) - v(outn))
-let out_im = imag(v(outp) - v(outn))
-let in_re = real(v(sp) - v(sn))
-let in_im = imag(v(sp) - v(sn))
-wrdata macro_newton_ac.txt out_re out_im in_re in_im
-noise v(outp,outn) vshunt dec 20 100k 100meg
-setplot noise1
-wrdata macro_newton_noise.txt inoise_spectrum
-"""
+NEWTON_CONTROL = "\n".join(["op"] + held_response("macro_newton")) + "\n"
 
 RUNNING_CONTROL = f"""
 option interp
@@ -278,19 +271,7 @@ class Runner:
                           "set wr_vecnames", control, ".endc", ".end"])
         deck = self.folder / f"{name}.sp"
         deck.write_text(text + "\n")
-        try:
-            log = run_ngspice(deck)
-        except KitError as error:
-            raise BenchError(str(error)) from None
-        errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-        if errors:
-            raise BenchError(f"{deck.with_suffix('.log')}: {errors[0].strip()}")
-        failures = ("timestep too small", "transient op failed", "iteration limit",
-                    "simulation(s) aborted", "no convergence")
-        found = [failure for failure in failures if failure in log.lower()]
-        if found:
-            raise BenchError(f"{deck.with_suffix('.log')}: the simulation did not converge ({found[0]})")
-        return log.count("Transient op finished successfully")
+        return fallbacks(run_deck(deck))
 
 
 def transistors_running(folder):
@@ -300,18 +281,10 @@ def transistors_running(folder):
     output = data["v(outp)"] - data["v(outn)"]
     shunt = data["v(sp)"] - data["v(sn)"]
     length = COUNT * PERIOD
-    gains = [phasors(time, output, TONES, start, length) / phasors(time, shunt, TONES, start, length)
-             for start in WINDOWS]
+    fits = [tone_fit(time, output, TONES, start, length) for start in WINDOWS]
+    gains = [found / phasors(time, shunt, TONES, start, length) for (found, _), start in zip(fits, WINDOWS)]
     # ripple: what is left of the first window once its mean and tones are fitted out
-    start = WINDOWS[0]
-    grid = start + length * np.arange(8000) / 8000
-    sampled = np.interp(grid, time, output)
-    columns = [np.ones_like(grid)]
-    for tone in TONES:
-        columns += [np.cos(2 * np.pi * tone * grid), np.sin(2 * np.pi * tone * grid)]
-    basis = np.array(columns).T
-    solution, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
-    residual = sampled - basis @ solution
+    residual = fits[0][1]
     return (gains[0] + gains[1]) / 2, float(np.max(residual) - np.min(residual))
 
 

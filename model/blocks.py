@@ -28,7 +28,7 @@ def value(path, name):
     return float(table(path, [name])[name][0])
 
 
-def positive(name, number, low, high):
+def bounded(name, number, low, high):
     if not low < number < high:
         raise ModelError(f"{name} = {number:.4g} lies outside {low:g} to {high:g}, so its block run is suspect")
     return number
@@ -48,28 +48,28 @@ def ota_run(folder):
     return data["frequency"], data["a_re"] + 1j * data["a_im"], data["y_re"] + 1j * data["y_im"]
 
 
-def network(folder, cell_text, r_line, c_pin, temp):
+def network(folder, cell_text, r_line, c_pin, temp, frequency, admittance):
+    """The passives from their block run, and the summing node with the ota's admittance there."""
     folder = Path(folder)
-    frequency, _, admittance = ota_run(folder)
     y_spot = np.interp(SPOT, frequency, admittance.real) + 1j * np.interp(SPOT, frequency, admittance.imag)
-    c_ota = positive("the ota's input capacitance", y_spot.imag / (2 * math.pi * SPOT), 1e-15, 10e-12)
+    c_ota = bounded("the ota's input capacitance", y_spot.imag / (2 * math.pi * SPOT), 1e-15, 10e-12)
     op = Path(folder) / "passives_op.txt"
     ac = Path(folder) / "passives_ac.txt"
     c_it = value(ac, "c_it")
-    c_f = positive("Cf", value(ac, "c_f"), 1e-16, 1e-12)
+    c_f = bounded("Cf", value(ac, "c_f"), 1e-16, 1e-12)
     # each array's end at the summing node: its own admittance there less the transfer part
-    c_in_end = positive("the input array's end", value(ac, "c_in_sum") + c_it, 0, 1e-12)
-    c_f_end = positive("the feedback string's end", value(ac, "c_f_sum") - c_f, 0, 1e-12)
+    c_in_end = bounded("the input array's end", value(ac, "c_in_sum") + c_it, 0, 1e-12)
+    c_f_end = bounded("the feedback string's end", value(ac, "c_f_sum") - c_f, 0, 1e-12)
     return Network(
         r_line=r_line,
-        r_in=positive("Rin", value(op, "r_in"), 1e3, 1e6),
-        c_it=positive("Cit", c_it, -1e-12, 1e-12),
-        r_f=positive("Rf", value(op, "r_f"), 1e4, 1e7),
+        r_in=bounded("Rin", value(op, "r_in"), 1e3, 1e6),
+        c_it=bounded("Cit", c_it, -1e-12, 1e-12),
+        r_f=bounded("Rf", value(op, "r_f"), 1e4, 1e7),
         c_f=c_f,
         c_s=c_ota + wire(cell_text, "cw_sump") + c_in_end + c_f_end,
-        r_1=positive("R1", value(op, "r_1"), 10, 1e6),
-        c_1=positive("C1", value(ac, "c_1"), 1e-14, 1e-10),
-        r_2=positive("R2", value(op, "r_2"), 10, 1e6),
+        r_1=bounded("R1", value(op, "r_1"), 10, 1e6),
+        c_1=bounded("C1", value(ac, "c_1"), 1e-14, 1e-10),
+        r_2=bounded("R2", value(op, "r_2"), 10, 1e6),
         c_l=c_pin + wire(cell_text, "cw_outp"),
         temp=temp,
     )
@@ -77,8 +77,8 @@ def network(folder, cell_text, r_line, c_pin, temp):
 
 def macro(folder, cell_text, r_line, c_pin, temp):
     """The held model: the ota's two poles fitted at the loop's crossover with this network."""
-    net = network(folder, cell_text, r_line, c_pin, temp)
-    frequency, gain, _ = ota_run(folder)
+    frequency, gain, admittance = ota_run(folder)
+    net = network(folder, cell_text, r_line, c_pin, temp, frequency, admittance)
     # the feedback factor needs no ota
     ota, crossover = fit_ota(frequency, gain, Macro(ota=None, network=net).beta)
     return Macro(ota=ota, network=net), crossover

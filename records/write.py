@@ -81,9 +81,11 @@ def summary(rows):
     return ", ".join(parts) + "."
 
 
-def write(out, title, command, runs, bench, columns):
+def write(out, title, command, runs, bench, columns, about=None):
     lines = [title, "=" * len(title), "", "Written by records/write.py from the command logs of the runs made by::",
              "", f"    {command}", ""]
+    if about:
+        lines += [f"The runs used {about}.", ""]
     for label, folder in runs:
         rows = samples(Path(folder), bench)
         lines += [label, "-" * len(label), "", summary(rows), "", table(rows, columns)]
@@ -113,6 +115,7 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--title", required=True)
     parser.add_argument("--command", required=True, help="the command that made the runs")
+    parser.add_argument("--about", help="which circuits and benches the runs used")
     parser.add_argument("--bench", default="trim")
     parser.add_argument("--columns", default="code,offset_untrimmed_uv,offset_uv,offset_duty_uv,"
                         "ripple_mvpp,dac_range_uv,dac_step_uv,dnl_worst_steps,transients")
@@ -123,7 +126,7 @@ def main(argv=None):
         if "=" not in item:
             parser.error(f"{item}: LABEL=FOLDER expected")
         runs.append(tuple(item.split("=", 1)))
-    write(args.out, args.title, args.command, runs, args.bench, args.columns.split(","))
+    write(args.out, args.title, args.command, runs, args.bench, args.columns.split(","), args.about)
 
 
 def run(main):

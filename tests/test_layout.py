@@ -1,24 +1,12 @@
 """Rules of the ota's layout script: contact rows, pair ordering, arrays, and the drawn cell's
 ports, read back from the GDS that the script writes."""
 
-import importlib.util
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from scripts import load
 
-def load(path, name):
-    """The layout script as a module of its own name, apart from sizing/ota.py."""
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-ota = load(Path(__file__).resolve().parents[1] / "layout" / "ota.py", "layout_ota")
+ota = load("layout/ota.py", "layout_ota")
 
 
 def test_spread_centres_contacts_with_their_spacing():

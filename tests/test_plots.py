@@ -1,23 +1,12 @@
 """The data helpers of the datasheet's plot script, on small run folders that each test writes.
 Nothing is drawn, so matplotlib is not needed."""
 
-import importlib.util
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from scripts import load
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-plots = load(Path(__file__).resolve().parents[1] / "doc" / "plots.py", "doc_plots")
+plots = load("doc/plots.py", "doc_plots")
 
 
 def sample(run, corner, number, text):

@@ -182,6 +182,33 @@ def top_cells(path=ROOT / "cells" / "thumbtrim.spice"):
     return "\n".join(lines)
 
 
+FAILURES = ("timestep too small", "transient op failed", "iteration limit", "simulation(s) aborted",
+            "no convergence")
+
+
+def run_deck(path):
+    """One ngspice run of a deck; its log, once it shows no error and no failed convergence.
+
+    An operating point found by the transient fallback is accepted here, and each bench checks
+    the working point that it leaves."""
+    log = path.with_suffix(".log")
+    try:
+        text = run_ngspice(path)
+    except KitError as error:
+        raise BenchError(str(error)) from None
+    errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if errors:
+        raise BenchError(f"{log}: {errors[0].strip()}")
+    found = [failure for failure in FAILURES if failure in text.lower()]
+    if found:
+        raise BenchError(f"{log}: the simulation did not converge ({found[0]})")
+    return text
+
+
+def fallbacks(text):
+    return text.count("Transient op finished successfully")
+
+
 def code_params(code, duty=0.5, inject=0.0):
     bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(BITS))
     return f".param {bits} high={duty * PERIOD - 1e-9:.6g} inject={inject:.6g}"
@@ -249,23 +276,9 @@ class Sample:
         return path
 
     def simulate(self, name, condition, params, control):
-        path = self.deck(name, condition, params, control)
-        log = path.with_suffix(".log")
-        try:
-            text = run_ngspice(path)
-        except KitError as error:
-            raise BenchError(str(error)) from None
-        errors = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
-        if errors:
-            raise BenchError(f"{log}: {errors[0].strip()}")
-        # the transient fallback of an operating point is accepted, because the held output
-        # at code 0 is checked against the working point below
-        failures = ("timestep too small", "transient op failed", "iteration limit",
-                    "simulation(s) aborted", "no convergence")
-        self.fallbacks += text.count("Transient op finished successfully")
-        found = [failure for failure in failures if failure in text.lower()]
-        if found:
-            raise BenchError(f"{log}: the simulation did not converge ({found[0]})")
+        # the held output at code 0 is checked against the working point in held_weights
+        text = run_deck(self.deck(name, condition, params, control))
+        self.fallbacks += fallbacks(text)
         count = len(self.devices)
         draws = read(self.folder / f"{name}_draw.txt", [f"draw{index}" for index in range(count)],
                      min_rows=1)
@@ -370,7 +383,7 @@ def main(argv=None):
     corner_model = OffsetModel(corner_weights, 0.0, scale)
     untrimmed = offset - scale * (corner_model.dac(code) - corner_model.dac(MIDDLE - 0.5))
     untrimmed_trim = offset_middle - scale * (model.dac(MIDDLE) - model.dac(MIDDLE - 0.5))
-    print(f"trim: code {code}, model residual {model.offset(code) * 1e6:.1f} uV at the trim condition, "
+    print(f"trim: model residual {model.offset(code) * 1e6:.1f} uV at the trim condition, "
           f"measured {offset * 1e6:.1f} uV at the corner; untrimmed {untrimmed_trim * 1e6:.1f} uV at the "
           f"trim condition and {untrimmed * 1e6:.1f} uV at the corner")
     if args.inject_uv:
