@@ -45,23 +45,26 @@ signoff: tables layout
 # trim yield outside CI: 24 samples at the corners farthest from the trim condition
 YIELD_CORNERS := slow_cold slow_cold_high_cm fast_hot
 YIELD_ABOUT ?= the working tree they were run in
-yield:
+YIELD_RECORD ?= doc/yield.rst
+YIELD_TITLE ?= Trim yield
+yield: layout
 	mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
 		signoff sim $(CONFIG) trim --corner $$corner --samples 24 -j $(JOBS) --out build/yield/$$corner \
 			> build/yield/$$corner.log 2>&1; \
 		echo "$$corner: signoff sim exit status $$?"; \
 	done
-	$(PYTHON) -m records.write doc/yield.rst --title "Trim yield" --about "$(YIELD_ABOUT)" \
+	$(PYTHON) -m records.write $(YIELD_RECORD) --title "$(YIELD_TITLE)" --about "$(YIELD_ABOUT)" \
 		--command "signoff sim $(CONFIG) trim --corner CORNER --samples 24 -j $(JOBS) --out build/yield/CORNER" \
 		$(foreach corner,$(YIELD_CORNERS),$(corner)=build/yield/$(corner))
 
-crossings:
-	$(PYTHON) -m records.crossings
+CROSSINGS_ABOUT ?= the working tree they were run in
+crossings: layout
+	$(PYTHON) -m records.crossings --about "$(CROSSINGS_ABOUT)"
 
 # the model bench over the common-mode range at every corner, and on mismatch samples at fast_hot
 MODEL_ABOUT ?= the working tree it was run in
-model-record:
+model-record: layout
 	mkdir -p build/model_cm build/model_samples
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) model --corner $$corner --at vcm=0.8,0.9,1.0 -j 3 --out build/model_cm/$$corner \

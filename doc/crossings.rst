@@ -4,9 +4,10 @@ Crossings
 Each block's shortest bench once at the crossings of the specification's ranges that no
 locked corner covers, the ac, running-sine and trim benches with the passives against the
 transistors, and the trimmed offset at the opposite pairings of supply and common mode at
-the typical process and temperature. Every figure is from the schematic. Each section gives
+the typical process and temperature. The ota is simulated from its extracted netlist, as its
+layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each section gives
 the command and what it printed, with its exit status. The crossing corners are defined in
-records/crossings.corners.toml.
+records/crossings.corners.toml. The runs used the circuits of commit 9283d91, with the ota extracted.
 
 Written by records/crossings.py from the runs' output.
 
@@ -15,7 +16,7 @@ clkgen at slow_cold
 
 Made by::
 
-    make crossings: python3 benches/blocks/clkgen_measure.py --corner slow_cold
+    python3 benches/blocks/clkgen_measure.py --corner slow_cold
 
 ::
 
@@ -42,7 +43,7 @@ bias at slow_cold
 
 Made by::
 
-    make crossings: python3 benches/blocks/bias_measure.py --corner slow_cold
+    python3 benches/blocks/bias_measure.py --corner slow_cold
 
 ::
 
@@ -80,7 +81,7 @@ trim_dac at slow_cold
 
 Made by::
 
-    make crossings: python3 benches/blocks/trim_dac_measure.py --corner slow_cold
+    python3 benches/blocks/trim_dac_measure.py --corner slow_cold
 
 ::
 
@@ -108,14 +109,14 @@ ota (ac bench) at slow_cold
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml ac --corner slow_cold --out build/crossings/ac_slow_cold
+    signoff sim build/crossings/crossings.toml ac --corner slow_cold --out build/crossings/ac_slow_cold
 
 ::
 
-    ac slow_cold: gain_error_pct=0.0402, bw_mhz=1.5595
-    row gain_error, met on the schematic: 0.0401996 % (at most 1.5) at slow_cold
-    row bandwidth, met on the schematic: 1.55945 MHz (at least 1) at slow_cold
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/ac_slow_cold/spec
+    ac slow_cold: gain_error_pct=0.040878, bw_mhz=1.3858
+    row gain_error, met on the schematic: 0.0408776 % (at most 1.5) at slow_cold
+    row bandwidth, met on the schematic: 1.38575 MHz (at least 1) at slow_cold
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_slow_cold/spec
     exit status 0
 
 clkgen at fast_hot_low_supply
@@ -123,7 +124,7 @@ clkgen at fast_hot_low_supply
 
 Made by::
 
-    make crossings: python3 benches/blocks/clkgen_measure.py --corner fast_hot_low_supply
+    python3 benches/blocks/clkgen_measure.py --corner fast_hot_low_supply
 
 ::
 
@@ -150,7 +151,7 @@ bias at fast_hot_low_supply
 
 Made by::
 
-    make crossings: python3 benches/blocks/bias_measure.py --corner fast_hot_low_supply
+    python3 benches/blocks/bias_measure.py --corner fast_hot_low_supply
 
 ::
 
@@ -188,7 +189,7 @@ trim_dac at fast_hot_low_supply
 
 Made by::
 
-    make crossings: python3 benches/blocks/trim_dac_measure.py --corner fast_hot_low_supply
+    python3 benches/blocks/trim_dac_measure.py --corner fast_hot_low_supply
 
 ::
 
@@ -216,14 +217,14 @@ ota (ac bench) at fast_hot_low_supply
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml ac --corner fast_hot_low_supply --out build/crossings/ac_fast_hot_low_supply
+    signoff sim build/crossings/crossings.toml ac --corner fast_hot_low_supply --out build/crossings/ac_fast_hot_low_supply
 
 ::
 
-    ac fast_hot_low_supply: gain_error_pct=0.066292, bw_mhz=2.154
-    row gain_error, met on the schematic: 0.0662923 % (at most 1.5) at fast_hot_low_supply
-    row bandwidth, met on the schematic: 2.15395 MHz (at least 1) at fast_hot_low_supply
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/ac_fast_hot_low_supply/spec
+    ac fast_hot_low_supply: gain_error_pct=0.063405, bw_mhz=1.9981
+    row gain_error, met on the schematic: 0.0634053 % (at most 1.5) at fast_hot_low_supply
+    row bandwidth, met on the schematic: 1.99809 MHz (at least 1) at fast_hot_low_supply
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_fast_hot_low_supply/spec
     exit status 0
 
 clkgen at fast_hot_slow_passives
@@ -231,7 +232,7 @@ clkgen at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/clkgen_measure.py --corner fast_hot_slow_passives
+    python3 benches/blocks/clkgen_measure.py --corner fast_hot_slow_passives
 
 ::
 
@@ -258,7 +259,7 @@ bias at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/bias_measure.py --corner fast_hot_slow_passives
+    python3 benches/blocks/bias_measure.py --corner fast_hot_slow_passives
 
 ::
 
@@ -296,7 +297,7 @@ trim_dac at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/trim_dac_measure.py --corner fast_hot_slow_passives
+    python3 benches/blocks/trim_dac_measure.py --corner fast_hot_slow_passives
 
 ::
 
@@ -324,14 +325,14 @@ ota (ac bench) at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml ac --corner fast_hot_slow_passives --out build/crossings/ac_fast_hot_slow_passives
+    signoff sim build/crossings/crossings.toml ac --corner fast_hot_slow_passives --out build/crossings/ac_fast_hot_slow_passives
 
 ::
 
-    ac fast_hot_slow_passives: gain_error_pct=0.075092, bw_mhz=1.453
-    row gain_error, met on the schematic: 0.075092 % (at most 1.5) at fast_hot_slow_passives
-    row bandwidth, met on the schematic: 1.45297 MHz (at least 1) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/ac_fast_hot_slow_passives/spec
+    ac fast_hot_slow_passives: gain_error_pct=0.077266, bw_mhz=1.3313
+    row gain_error, met on the schematic: 0.0772662 % (at most 1.5) at fast_hot_slow_passives
+    row bandwidth, met on the schematic: 1.3313 MHz (at least 1) at fast_hot_slow_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_fast_hot_slow_passives/spec
     exit status 0
 
 clkgen at slow_cold_fast_passives
@@ -339,7 +340,7 @@ clkgen at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/clkgen_measure.py --corner slow_cold_fast_passives
+    python3 benches/blocks/clkgen_measure.py --corner slow_cold_fast_passives
 
 ::
 
@@ -366,7 +367,7 @@ bias at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/bias_measure.py --corner slow_cold_fast_passives
+    python3 benches/blocks/bias_measure.py --corner slow_cold_fast_passives
 
 ::
 
@@ -404,7 +405,7 @@ trim_dac at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: python3 benches/blocks/trim_dac_measure.py --corner slow_cold_fast_passives
+    python3 benches/blocks/trim_dac_measure.py --corner slow_cold_fast_passives
 
 ::
 
@@ -432,14 +433,14 @@ ota (ac bench) at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml ac --corner slow_cold_fast_passives --out build/crossings/ac_slow_cold_fast_passives
+    signoff sim build/crossings/crossings.toml ac --corner slow_cold_fast_passives --out build/crossings/ac_slow_cold_fast_passives
 
 ::
 
-    ac slow_cold_fast_passives: gain_error_pct=0.10849, bw_mhz=2.3409
-    row gain_error, met on the schematic: 0.108487 % (at most 1.5) at slow_cold_fast_passives
-    row bandwidth, met on the schematic: 2.34086 MHz (at least 1) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/ac_slow_cold_fast_passives/spec
+    ac slow_cold_fast_passives: gain_error_pct=0.10781, bw_mhz=2.1244
+    row gain_error, met on the schematic: 0.107806 % (at most 1.5) at slow_cold_fast_passives
+    row bandwidth, met on the schematic: 2.12444 MHz (at least 1) at slow_cold_fast_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_slow_cold_fast_passives/spec
     exit status 0
 
 sine bench at fast_hot_slow_passives
@@ -447,13 +448,13 @@ sine bench at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml sine --corner fast_hot_slow_passives --out build/crossings/sine_fast_hot_slow_passives
+    signoff sim build/crossings/crossings.toml sine --corner fast_hot_slow_passives --out build/crossings/sine_fast_hot_slow_passives
 
 ::
 
-    sine fast_hot_slow_passives: bw_mhz=1.2801, gain_dc_vv=20.01, gain_1mhz_vv=16.03, gain_1mhz_db=-1.9217
-    row running_bandwidth, met on the schematic: 1.28011 MHz (at least 1) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/sine_fast_hot_slow_passives/spec
+    sine fast_hot_slow_passives: bw_mhz=1.137, gain_dc_vv=20.012, gain_1mhz_vv=15.192, gain_1mhz_db=-2.3882
+    row running_bandwidth, met on the schematic: 1.13703 MHz (at least 1) at fast_hot_slow_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/sine_fast_hot_slow_passives/spec
     exit status 0
 
 loop bench at fast_hot_slow_passives
@@ -461,15 +462,15 @@ loop bench at fast_hot_slow_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml loop --corner fast_hot_slow_passives --out build/crossings/loop_fast_hot_slow_passives
+    signoff sim build/crossings/crossings.toml loop --corner fast_hot_slow_passives --out build/crossings/loop_fast_hot_slow_passives
 
 ::
 
-    loop fast_hot_slow_passives: pm_dm_deg=81.944, fc_dm_mhz=2.5901, loop_gain_dm_db=83.33, loop_gain_dm_swing_db=81.136, pm_cm_deg=70.879, fc_cm_mhz=2.9025, loop_gain_cm_db=45.968, phase_dc_cm_deg=-180
-    row phase_margin, met on the schematic: 81.9444 deg (at least 55) at fast_hot_slow_passives
-    row cmfb_phase_margin, met on the schematic: 70.879 deg (at least 55) at fast_hot_slow_passives
-    row loop_gain_swing, met on the schematic: 81.1364 dB (at least 80) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/loop_fast_hot_slow_passives/spec
+    loop fast_hot_slow_passives: pm_dm_deg=89.434, fc_dm_mhz=2.439, loop_gain_dm_db=86.643, loop_gain_dm_swing_db=84.319, pm_cm_deg=66.779, fc_cm_mhz=4.6428, loop_gain_cm_db=49.067, phase_dc_cm_deg=-180
+    row phase_margin, met on the schematic: 89.4336 deg (at least 55) at fast_hot_slow_passives
+    row cmfb_phase_margin, met on the schematic: 66.779 deg (at least 55) at fast_hot_slow_passives
+    row loop_gain_swing, met on the schematic: 84.3191 dB (at least 80) at fast_hot_slow_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/loop_fast_hot_slow_passives/spec
     exit status 0
 
 trim bench at fast_hot_slow_passives, 8 samples
@@ -477,18 +478,18 @@ trim bench at fast_hot_slow_passives, 8 samples
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml trim --corner fast_hot_slow_passives --samples 8 --out build/crossings/trim_fast_hot_slow_passives
+    signoff sim build/crossings/crossings.toml trim --corner fast_hot_slow_passives --samples 8 --out build/crossings/trim_fast_hot_slow_passives
 
 ::
 
-    trim fast_hot_slow_passives mismatch: offset_uv=2.7103..33.606(sigma 10.3), offset_untrimmed_uv=4.3575..991.61(sigma 353), ripple_mvpp=0.35903..2.6527(sigma 0.806), offset_duty_uv=3.7291..41.412(sigma 10.5), dac_range_uv=1503.5..1598.7(sigma 34.2), dac_step_uv=47.729..50.753(sigma 1.09), code=24..52(sigma 9.32), dnl_worst_steps=0.07908..0.4636(sigma 0.139), code_margin=11..31(sigma 7.21), transients=5
-    row offset, met on the schematic: 33.6064 uV (at most 150) at fast_hot_slow_passives sample 3; 8 values from 2.7103 to 33.606
-    row offset_untrimmed, measured on the schematic: 386.602 uV (no limit) at fast_hot_slow_passives sample 1; 8 values from 4.3575 to 991.61
-    row ripple, met on the schematic: 2.65273 mV (at most 10) at fast_hot_slow_passives sample 1; 8 values from 0.35903 to 2.6527
-    row offset_duty, met on the schematic: 41.4119 uV (at most 150) at fast_hot_slow_passives sample 3; 8 values from 3.7291 to 41.412
-    row dac_range, met on the schematic: 1503.46 uV (at least 1000) at fast_hot_slow_passives sample 3; 8 values from 1503.5 to 1598.7
-    row trim_code_margin, met on the schematic: 11 codes (at least 1) at fast_hot_slow_passives sample 8; 8 values from 11 to 31
-    Not a sign-off. Schematic of ota, bias, trim_dac, clkgen; runs in build/crossings/trim_fast_hot_slow_passives/spec
+    trim fast_hot_slow_passives mismatch: offset_uv=12.61..76.425(sigma 22.2), offset_untrimmed_uv=81.441..1014.9(sigma 308), ripple_mvpp=0.17713..3.1834(sigma 0.918), offset_duty_uv=27.12..82.483(sigma 19.8), dac_range_uv=1619.9..1782.8(sigma 46.6), dac_step_uv=51.426..56.598(sigma 1.48), dac_step_trim_uv=53.556..59.893(sigma 1.85), model_residual_uv=-25.259..26.67(sigma 18.6), offset_signed_uv=-76.425..12.61(sigma 27.4), untrimmed_trim_uv=-645.36..1111.1(sigma 638), drift_uv=-96.237..5.2542(sigma 34.3), scale=1.3158..1.3178(sigma 0.000791), code=12..43(sigma 11.2), dnl_worst_steps=0.079083..0.4642(sigma 0.139), code_margin=12..29(sigma 5.67), transients=5
+    row offset, met on the schematic: 76.4249 uV (at most 150) at fast_hot_slow_passives sample 5; 8 values from 12.61 to 76.425
+    row offset_untrimmed, measured on the schematic: 81.4405 uV (no limit) at fast_hot_slow_passives sample 1; 8 values from 81.441 to 1014.9
+    row ripple, met on the schematic: 3.18342 mV (at most 10) at fast_hot_slow_passives sample 7; 8 values from 0.17713 to 3.1834
+    row offset_duty, met on the schematic: 82.4826 uV (at most 150) at fast_hot_slow_passives sample 5; 8 values from 27.12 to 82.483
+    row dac_range, met on the schematic: 1619.91 uV (at least 1000) at fast_hot_slow_passives sample 3; 8 values from 1619.9 to 1782.8
+    row trim_code_margin, met on the schematic: 12 codes (at least 1) at fast_hot_slow_passives sample 6; 8 values from 12 to 29
+    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_fast_hot_slow_passives/spec
     exit status 0
 
 sine bench at slow_cold_fast_passives
@@ -496,13 +497,13 @@ sine bench at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml sine --corner slow_cold_fast_passives --out build/crossings/sine_slow_cold_fast_passives
+    signoff sim build/crossings/crossings.toml sine --corner slow_cold_fast_passives --out build/crossings/sine_slow_cold_fast_passives
 
 ::
 
-    sine slow_cold_fast_passives: bw_mhz=2.1611, gain_dc_vv=19.976, gain_1mhz_vv=18.393, gain_1mhz_db=-0.72761
-    row running_bandwidth, met on the schematic: 2.16109 MHz (at least 1) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/sine_slow_cold_fast_passives/spec
+    sine slow_cold_fast_passives: bw_mhz=1.9099, gain_dc_vv=19.976, gain_1mhz_vv=18.011, gain_1mhz_db=-0.9098
+    row running_bandwidth, met on the schematic: 1.90991 MHz (at least 1) at slow_cold_fast_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/sine_slow_cold_fast_passives/spec
     exit status 0
 
 loop bench at slow_cold_fast_passives
@@ -510,15 +511,15 @@ loop bench at slow_cold_fast_passives
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml loop --corner slow_cold_fast_passives --out build/crossings/loop_slow_cold_fast_passives
+    signoff sim build/crossings/crossings.toml loop --corner slow_cold_fast_passives --out build/crossings/loop_slow_cold_fast_passives
 
 ::
 
-    loop slow_cold_fast_passives: pm_dm_deg=80.234, fc_dm_mhz=4.308, loop_gain_dm_db=85.835, loop_gain_dm_swing_db=85.088, pm_cm_deg=65.363, fc_cm_mhz=5.2268, loop_gain_cm_db=35.614, phase_dc_cm_deg=-180
-    row phase_margin, met on the schematic: 80.2339 deg (at least 55) at slow_cold_fast_passives
-    row cmfb_phase_margin, met on the schematic: 65.363 deg (at least 55) at slow_cold_fast_passives
-    row loop_gain_swing, met on the schematic: 85.0882 dB (at least 80) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac, ota; runs in build/crossings/loop_slow_cold_fast_passives/spec
+    loop slow_cold_fast_passives: pm_dm_deg=86.278, fc_dm_mhz=3.7582, loop_gain_dm_db=87.017, loop_gain_dm_swing_db=86.216, pm_cm_deg=63.396, fc_cm_mhz=7.0316, loop_gain_cm_db=39.808, phase_dc_cm_deg=-180
+    row phase_margin, met on the schematic: 86.2777 deg (at least 55) at slow_cold_fast_passives
+    row cmfb_phase_margin, met on the schematic: 63.3958 deg (at least 55) at slow_cold_fast_passives
+    row loop_gain_swing, met on the schematic: 86.2164 dB (at least 80) at slow_cold_fast_passives
+    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/loop_slow_cold_fast_passives/spec
     exit status 0
 
 trim bench at slow_cold_fast_passives, 8 samples
@@ -526,18 +527,18 @@ trim bench at slow_cold_fast_passives, 8 samples
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml trim --corner slow_cold_fast_passives --samples 8 --out build/crossings/trim_slow_cold_fast_passives
+    signoff sim build/crossings/crossings.toml trim --corner slow_cold_fast_passives --samples 8 --out build/crossings/trim_slow_cold_fast_passives
 
 ::
 
-    trim slow_cold_fast_passives mismatch: offset_uv=5.8115..61.876(sigma 19.8), offset_untrimmed_uv=49.609..943.05(sigma 314), ripple_mvpp=1.1883..8.4192(sigma 2.57), offset_duty_uv=17.29..68.465(sigma 18.8), dac_range_uv=1517.8..1621.7(sigma 39.6), dac_step_uv=48.184..51.483(sigma 1.26), code=25..51(sigma 8.48), dnl_worst_steps=0.078507..0.48259(sigma 0.143), code_margin=12..31(sigma 6.84), transients=5
-    row offset, met on the schematic: 61.8761 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 5.8115 to 61.876
-    row offset_untrimmed, measured on the schematic: 322.174 uV (no limit) at slow_cold_fast_passives sample 1; 8 values from 49.609 to 943.05
-    row ripple, met on the schematic: 8.41923 mV (at most 10) at slow_cold_fast_passives sample 1; 8 values from 1.1883 to 8.4192
-    row offset_duty, met on the schematic: 68.4651 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 17.29 to 68.465
-    row dac_range, met on the schematic: 1517.78 uV (at least 1000) at slow_cold_fast_passives sample 3; 8 values from 1517.8 to 1621.7
-    row trim_code_margin, met on the schematic: 12 codes (at least 1) at slow_cold_fast_passives sample 8; 8 values from 12 to 31
-    Not a sign-off. Schematic of ota, bias, trim_dac, clkgen; runs in build/crossings/trim_slow_cold_fast_passives/spec
+    trim slow_cold_fast_passives mismatch: offset_uv=1.7822..114.63(sigma 44.7), offset_untrimmed_uv=110.77..1151.8(sigma 351), ripple_mvpp=0.58607..9.8938(sigma 2.84), offset_duty_uv=6.1789..122.64(sigma 42), dac_range_uv=1722.6..1910.9(sigma 55), dac_step_uv=54.686..60.665(sigma 1.75), dac_step_trim_uv=53.113..58.322(sigma 1.49), model_residual_uv=-28.355..20.836(sigma 18.1), offset_signed_uv=-31.675..114.63(sigma 56.2), untrimmed_trim_uv=-647.31..1022.1(sigma 607), drift_uv=-29.625..129.74(sigma 58.8), scale=1.2554..1.2606(sigma 0.00173), code=13..43(sigma 10.8), dnl_worst_steps=0.07831..0.4598(sigma 0.137), code_margin=13..31(sigma 5.73), transients=5
+    row offset, met on the schematic: 114.626 uV (at most 150) at slow_cold_fast_passives sample 4; 8 values from 1.7822 to 114.63
+    row offset_untrimmed, measured on the schematic: 110.768 uV (no limit) at slow_cold_fast_passives sample 1; 8 values from 110.77 to 1151.8
+    row ripple, met on the schematic: 9.89376 mV (at most 10) at slow_cold_fast_passives sample 7; 8 values from 0.58607 to 9.8938
+    row offset_duty, met on the schematic: 122.638 uV (at most 150) at slow_cold_fast_passives sample 4; 8 values from 6.1789 to 122.64
+    row dac_range, met on the schematic: 1722.6 uV (at least 1000) at slow_cold_fast_passives sample 3; 8 values from 1722.6 to 1910.9
+    row trim_code_margin, met on the schematic: 13 codes (at least 1) at slow_cold_fast_passives sample 6; 8 values from 13 to 31
+    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_slow_cold_fast_passives/spec
     exit status 0
 
 trim bench at typical, vdd=1.89 vcm=0.8, 8 samples
@@ -545,18 +546,18 @@ trim bench at typical, vdd=1.89 vcm=0.8, 8 samples
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml trim --corner typical --at vdd=1.89 --at vcm=0.8 --samples 8 --out build/crossings/trim_vdd_high_cm_low
+    signoff sim build/crossings/crossings.toml trim --corner typical --at vdd=1.89 --at vcm=0.8 --samples 8 --out build/crossings/trim_vdd_high_cm_low
 
 ::
 
-    trim typical vcm=0.8 vdd=1.89 mismatch: offset_uv=1.8844..17.983(sigma 6.53), offset_untrimmed_uv=39.838..1000.1(sigma 337), ripple_mvpp=0.6205..4.7569(sigma 1.46), offset_duty_uv=7.8971..29.122(sigma 7.33), dac_range_uv=1530.3..1640(sigma 39.8), dac_step_uv=48.582..52.063(sigma 1.26), code=24..52(sigma 9.17), dnl_worst_steps=0.078769..0.46192(sigma 0.138), code_margin=11..31(sigma 7.07), transients=5
-    row offset, met on the schematic: 17.9827 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 7; 8 values from 1.8844 to 17.983
-    row offset_untrimmed, measured on the schematic: 379.809 uV (no limit) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 39.838 to 1000.1
-    row ripple, met on the schematic: 4.75688 mV (at most 10) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 0.6205 to 4.7569
-    row offset_duty, met on the schematic: 29.1222 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 7.8971 to 29.122
-    row dac_range, met on the schematic: 1530.34 uV (at least 1000) at typical vcm=0.8 vdd=1.89 sample 3; 8 values from 1530.3 to 1640
-    row trim_code_margin, met on the schematic: 11 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 11 to 31
-    Not a sign-off. Schematic of ota, bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_high_cm_low/spec
+    trim typical vcm=0.8 vdd=1.89 mismatch: offset_uv=19.649..64.773(sigma 15.5), offset_untrimmed_uv=145.24..1148.9(sigma 340), ripple_mvpp=0.34904..5.6441(sigma 1.62), offset_duty_uv=25.297..70.352(sigma 14.3), dac_range_uv=1694..1882.4(sigma 54.8), dac_step_uv=53.778..59.758(sigma 1.74), dac_step_trim_uv=52.715..58.564(sigma 1.7), model_residual_uv=-16.288..28.103(sigma 14.6), offset_signed_uv=-33.21..64.773(sigma 30.7), untrimmed_trim_uv=-631.98..1057.5(sigma 616), drift_uv=-38.309..91.38(sigma 41.7), scale=1.2827..1.285(sigma 0.000739), code=12..43(sigma 11.3), dnl_worst_steps=0.078746..0.46233(sigma 0.138), code_margin=12..30(sigma 5.95), transients=5
+    row offset, met on the schematic: 64.7733 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 19.649 to 64.773
+    row offset_untrimmed, measured on the schematic: 145.244 uV (no limit) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 145.24 to 1148.9
+    row ripple, met on the schematic: 5.64413 mV (at most 10) at typical vcm=0.8 vdd=1.89 sample 7; 8 values from 0.34904 to 5.6441
+    row offset_duty, met on the schematic: 70.3523 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 25.297 to 70.352
+    row dac_range, met on the schematic: 1694 uV (at least 1000) at typical vcm=0.8 vdd=1.89 sample 3; 8 values from 1694 to 1882.4
+    row trim_code_margin, met on the schematic: 12 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 6; 8 values from 12 to 30
+    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_high_cm_low/spec
     exit status 0
 
 trim bench at typical, vdd=1.71 vcm=1.0, 8 samples
@@ -564,17 +565,17 @@ trim bench at typical, vdd=1.71 vcm=1.0, 8 samples
 
 Made by::
 
-    make crossings: signoff sim build/crossings/crossings.toml trim --corner typical --at vdd=1.71 --at vcm=1.0 --samples 8 --out build/crossings/trim_vdd_low_cm_high
+    signoff sim build/crossings/crossings.toml trim --corner typical --at vdd=1.71 --at vcm=1.0 --samples 8 --out build/crossings/trim_vdd_low_cm_high
 
 ::
 
-    trim typical vcm=1.0 vdd=1.71 mismatch: offset_uv=4.168..43.459(sigma 13.6), offset_untrimmed_uv=0.487..935.94(sigma 340), ripple_mvpp=0.6712..4.7594(sigma 1.46), offset_duty_uv=11.158..51.317(sigma 12.7), dac_range_uv=1492.6..1599.7(sigma 38.9), dac_step_uv=47.384..50.784(sigma 1.24), code=24..52(sigma 9.17), dnl_worst_steps=0.078769..0.46192(sigma 0.138), code_margin=11..31(sigma 7.07), transients=5
-    row offset, met on the schematic: 43.4591 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 4.168 to 43.459
-    row offset_untrimmed, measured on the schematic: 369.658 uV (no limit) at typical vcm=1.0 vdd=1.71 sample 1; 8 values from 0.487 to 935.94
-    row ripple, met on the schematic: 4.7594 mV (at most 10) at typical vcm=1.0 vdd=1.71 sample 1; 8 values from 0.6712 to 4.7594
-    row offset_duty, met on the schematic: 51.3168 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 11.158 to 51.317
-    row dac_range, met on the schematic: 1492.59 uV (at least 1000) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 1492.6 to 1599.7
-    row trim_code_margin, met on the schematic: 11 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 8; 8 values from 11 to 31
-    Not a sign-off. Schematic of ota, bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_low_cm_high/spec
+    trim typical vcm=1.0 vdd=1.71 mismatch: offset_uv=5.7761..88.054(sigma 31.1), offset_untrimmed_uv=31.458..972.55(sigma 303), ripple_mvpp=0.35292..5.7739(sigma 1.66), offset_duty_uv=14.746..90.956(sigma 27.4), dac_range_uv=1640..1821.2(sigma 52.8), dac_step_uv=52.062..57.818(sigma 1.67), dac_step_trim_uv=52.715..58.564(sigma 1.7), model_residual_uv=-16.288..28.103(sigma 14.6), offset_signed_uv=-88.054..23.549(sigma 39.6), untrimmed_trim_uv=-631.98..1057.5(sigma 616), drift_uv=-84.958..9.5145(sigma 37.1), scale=1.2827..1.285(sigma 0.000739), code=12..43(sigma 11.3), dnl_worst_steps=0.078746..0.46233(sigma 0.138), code_margin=12..30(sigma 5.95), transients=5
+    row offset, met on the schematic: 88.054 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 5.7761 to 88.054
+    row offset_untrimmed, measured on the schematic: 31.4578 uV (no limit) at typical vcm=1.0 vdd=1.71 sample 1; 8 values from 31.458 to 972.55
+    row ripple, met on the schematic: 5.77392 mV (at most 10) at typical vcm=1.0 vdd=1.71 sample 7; 8 values from 0.35292 to 5.7739
+    row offset_duty, met on the schematic: 90.9558 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 14.746 to 90.956
+    row dac_range, met on the schematic: 1639.95 uV (at least 1000) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 1640 to 1821.2
+    row trim_code_margin, met on the schematic: 12 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 12 to 30
+    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_low_cm_high/spec
     exit status 0
 

@@ -5,7 +5,9 @@ The plan was reviewed before design work by working concrete cases through it (h
 range, stability and start-up at the worst corner, budgets and CPU time). DR1 to DR14 are the
 findings of the first review, SR1 to SR3 the cases of a second review of the plan and the
 specification, DR15 to DR25 the findings of the review of the first build, and RC1 to RC5 the
-findings of the review of the running-mode change that followed from them. Each row gives the failing case, its severity, the fix or the reason for none,
+findings of the review of the running-mode change that followed from them, and CM1 to CM3
+the findings of the review of the common-mode feedback change that the yield run on the
+extracted ota led to. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
 those of signoff/thumbtrim.toml. Every figure is from a schematic simulation, made before the
 ota was drawn, unless its row says otherwise, and "the signoff run" is the run of
@@ -93,7 +95,8 @@ signoff/thumbtrim.toml in .ci/run.
      - Poles, bandwidth and ripple are budgeted over that range.
      - Exists outside CI: make crossings runs the ac, sine, loop and trim benches at ff with
        res and cap high at 110 C and 1.71 V and at ss with res and cap low at -20 C and
-       1.89 V (doc/crossings.rst; running bandwidth 1.28 MHz and worst ripple 8.4 mV there).
+       1.89 V (doc/crossings.rst, ota extracted; running bandwidth 1.14 MHz at the first and
+       worst ripple 9.89 mV on 8 samples at the second).
    * - DR10
      - The runs add to more CPU time than CI allows.
      - moderate
@@ -226,10 +229,11 @@ signoff/thumbtrim.toml in .ci/run.
      - Each 20 kohm input resistor is a 4 by 4 array of 20 kohm units.
      - Exists: bench cmrr, 8 samples (row cmrr, stretch). Exists outside CI: the trimmed
        offset at both opposite pairings of supply and common mode, 8 samples each, at most
-       43 uV (doc/crossings.rst). With the ota extracted, ideal resistors in place of the
+       88 uV with the ota extracted (doc/crossings.rst). With the ota extracted, ideal resistors in place of the
        arrays left the held CMRR's spread unchanged on 24 samples, and an ideal tail source
-       in the ota's schematic raised it above 123 dB, so the tail's output resistance sets it
-       (doc/failures.rst); one yield sample missed offset_duty by it.
+       in the ota's schematic raised it above 123 dB. The tail's common-mode change, split by
+       the mismatch of the CMFB sinks, set it, and one yield sample missed offset_duty by it
+       (doc/failures.rst). The CMFB sinks now sit ahead of the output chopper (CM1 to CM3).
    * - SR2
      - A clock duty error turns the chopped offset into DC offset (Vos x (2D - 1)), and no
        tolerance was set.
@@ -304,3 +308,70 @@ the held noise at 10 MHz, the DC CMRR, Cf, start-up and the held mode, and the D
 did not check the clock generator's drive of the larger input switches. The clkgen block
 bench loads each phase with 50 fF, against about 30 fF estimated for two PMOS switch gates
 and the 15 fF wire estimate.
+
+Review of the common-mode feedback change
+-----------------------------------------
+
+The yield run on the extracted ota (commit 77b2440) missed offset_duty on one sample at
+slow_cold_high_cm and needed an end code on another. In scratch copies of the circuits the
+unchopped part of the common-mode drift (the cmrr bench's operating points at 0.8 and 1.0 V,
+clock held low and held high, the mean of the two phases) came from the CMFB sinks. At ss,
+-20 C and 1.0 V they carried 1.6 uA each, in weak inversion, and split the tail's 1.45 uA of
+common-mode change by their 7% current ratio. The change put forward was the CMFB sinks on
+the folding nodes (A), the fixed sinks cut from 2 to 1.6 times the nbs diode so that the CMFB
+sinks carry near their amplifier's half tail (B), and trim DAC units of 13 nA instead of
+10.4 nA (C). It was written up with its figures and reviewed once before it was built. The
+reviewer read only the specification, the plan and the change, and worked the cases below by
+hand calculation and small ngspice runs of single devices and mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CM1
+     - The DAC's running effect moves with the common mode as well (4.6% between 0.8 and
+       1.0 V on the sample that missed), which A does not touch. About the 0.9 V trim point
+       that is 2.3% of the correction at each end, 40 uV for a 1.74 mV correction, and with
+       C's half step and the rest of the unchopped drift 94 to 100 uV at slow_cold_high_cm.
+     - moderate
+     - C was dropped (CM2). With A the untrimmed offset at the trim condition fell to a sigma
+       of 311 uV (trim bench, 24 samples at slow_cold_high_cm, ota schematic, scratch copy),
+       so the correction, and this term with it, fell by about half.
+     - The yield record at slow_cold and slow_cold_high_cm, 24 samples (doc/yield.rst).
+   * - CM2
+     - C rested on a sample of the circuit before A. With A and B the unchopped sink
+       mismatch falls to 0.65 of its sigma (200 draws at typical), and C's step would be 65
+       to 77 uV.
+     - moderate
+     - C dropped, the units stay 10.4 nA. The fast_hot trim bench with A and B (24 samples,
+       ota schematic, scratch copy) ended on codes 20 to 43.
+     - Row trim_code_margin at four corners; the yield record's codes and steps.
+   * - CM3
+     - The static mismatch of the CMFB sinks now sits between the choppers, 0.27 to 0.34 mV
+       at the pair's gates (200 draws at each of three corners) against the pair's 1.32 mV,
+       so the chopped offset's rms rises about 3%.
+     - low
+     - None needed. The fast_hot trim bench on the same 24 draws of the ota's schematic gave
+       a ripple rms of 4.43 mV with A and B and 4.37 mV without, and both missed 10 mV on
+       sample 11 (11.65 and 12.0 mV), which is a finding of its own (doc/failures.rst).
+     - Rows ripple and offset_duty at four corners; the yield record at fast_hot.
+
+The reviewer found no fault in the CMFB sinks' headroom on the folding nodes (about 1.4 V
+across them at 1.71 V), the CMFB loop's sign and its recovery from either rail of cmi, the
+first stage's current under a 40 mV input step, the sinks' noise or the folding-node pole.
+It scaled the CMFB crossover to about 10 MHz at the passives' -28% crossing, and pointed to the
+folding sources at ff, 110 C and 1.71 V, where about 0.3 V across them leaves a gm/gds near
+6, for the crossing at low supply. It did not check the layout, the extraction, the CMFB loop
+while running, the transient trim, or start-up in simulation.
+
+A and B were built (commit d67641a). The NMOS cascodes were then narrowed from 20 to 11 um,
+which keeps them at a gm/ID of 15.5 at their new 16 uA, because at 20 um they would fall
+below the sizing tool's fT rule against the loop's GBW. The yield run on the extracted ota
+then met offset_duty and trim_code_margin on every sample, but the change's signoff run
+failed the ripple row on the new mismatch draws of its extracted netlist (16.1 mV at
+fast_hot), so the circuits were returned to those before it (doc/failures.rst).

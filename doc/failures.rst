@@ -366,25 +366,80 @@ Yield misses with the ota extracted
 make yield, rerun with the ota extracted (commit 77b2440, doc/yield.rst), met the offset and
 ripple rows on all 72 samples but missed two others. Sample 19 gave 153.9 uV at the duty
 limits at slow_cold_high_cm against the 150 uV of offset_duty (146 uV at 50% duty), and 4.6 uV
-at slow_cold, the same process and temperature at a common mode of 0.8 V. Its untrimmed offset
-therefore moves by about 140 uV between 0.8 and 1.0 V. Its held CMRR at slow_cold_high_cm
-is 64.8 dB (cmrr bench on samples 1 to 24, 15 of which are under the stretch row's 80 dB),
-which accounts for 115 uV of it, so the cause is the common-mode rejection that the stretch
-row cmrr holds. That rejection is not the resistors' as the plan expected: with ideal
-resistors in place of the input arrays and feedback strings, in a scratch copy of commit
-77b2440's circuits with the ota extracted, the held CMRR
-on samples 1 to 24 spread the same (63.3 to 99.9 dB against 63.7 to 98.0 dB; the draws differ,
-because the instances do), so the ota's own conversion of common mode to differential sets it.
-Two more scratch copies of the same circuits simulated the ota's schematic in place of its
-extracted netlist. With the tail
-transistor (L 1, 60 uA) the held CMRR on samples 1 to 24 at slow_cold_high_cm spread from 65.4
-to 107.7 dB, and with an ideal 60 uA source in its place from 123.4 to 164.8 dB. The common
-mode moves the tail's drain, and its current with it, and the change most likely reaches the
-outputs through the mismatch of the unchopped sinks (not separated in these runs), so a tail
-of higher output resistance (longer or cascoded) is the lever. That is a change to the drawn ota and its headroom at 0.8 V and -20 C, and it is
-not built yet. Sample 24 has an untrimmed offset of -1.74 mV at the trim condition and needed
-code 63 at slow_cold and slow_cold_high_cm, against a DAC range of 1.65 to 1.95 mV; its
-trimmed offset was 47 uV, but an end code fails the part. Neither is fixed yet. The draw of
-make offset-model suggests that a DAC range 25% wider would remove most end codes, and that
-the common-mode term must fall before the step can grow (doc/offset_model.rst). Both stand in
-signoff/pending.
+at slow_cold, the same process and temperature at a common mode of 0.8 V. Its running
+untrimmed offset was -1249 uV at 0.8 V and -1041 uV at 1.0 V. Sample 24 had an untrimmed
+offset of -1.74 mV at the trim condition and needed code 63 at slow_cold and
+slow_cold_high_cm, against a DAC range of 1.65 to 1.95 mV. Its trimmed offset was 47 uV, but
+an end code fails the part.
+
+The first scratch runs pointed at the ota's tail. With ideal resistors in place of the input
+arrays and feedback strings (a scratch copy of commit 77b2440's circuits, ota extracted) the
+held CMRR on samples 1 to 24 at slow_cold_high_cm spread as before (63.3 to 99.9 dB against
+63.7 to 98.0 dB), and with the ota's schematic an ideal 60 uA tail raised it from 65.4 to 107.7
+dB to 123.4 to 164.8 dB. A tail of L 4 (every ib mirror at L 4) cut the worst unchopped drift
+only from 117 to 70 uV, because at 0.8 V and -20 C the tail sits 0.1 V above its saturation
+edge, where its output conductance stays high at any length, and there is no room for a
+cascode.
+
+The cause was found by splitting the common-mode drift into its chopped and unchopped parts.
+The cmrr bench's operating points at 0.8 and 1.0 V were repeated with the clock held high as
+well as low. The mean of the two phases is the part that chopping leaves, and it is what the
+running untrimmed offset follows (104 uV on sample 19 held, 140 uV running with its running
+scale of 1.34). In the operating points of the ota's schematic the common mode raised the
+tail's current by 1.45 uA, which the CMFB sinks xm11/xm12 have to take off the sinks' side.
+At ss, -20 C and 1.0 V they carried only 1.6 uA each, in weak inversion, because their current
+is what the folding sources leave after the pair and the fixed sinks, and their 7% current
+ratio split the change unequally (0.741 against 0.698 uA on sample 10, about 90 uV at the
+input). Their
+static mismatch was also the largest part of the untrimmed offset, which is why sample 24 ran
+out of range.
+
+Attempt 1 (commit d67641a, reviewed as CM1 to CM3 in doc/design_review.rst) moved the CMFB
+sinks onto the folding nodes, ahead of the output chopper, so that their mismatch and their
+share of the common-mode change are chopped, and cut the fixed sinks and NMOS cascodes to
+16 uA so that the CMFB sinks carry near their amplifier's half tail (8.9 uA at typical, 4.2 to
+4.5 uA at slow_cold_high_cm). In the ota's schematic the unchopped drift on samples 1 to 24 at
+slow_cold_high_cm fell from an rms of 46.7 to 20.4 uV (worst 117 to 42 uV), and with ideal
+resistors to 9.2 uV, so what remains is mostly the arrays' mismatch. make yield on commit
+d67641a's circuits with the ota extracted (doc/yield_cmfb_sinks.rst) gave at worst 94.7 uV at
+the duty limits at slow_cold, 78.1 uV at slow_cold_high_cm and 57.3 uV at fast_hot, with codes
+at least 19 from either end, so both misses were gone. At fast_hot it missed the ripple row on
+4 of 24 samples (16.1 mV at worst). The untrimmed offset at slow_cold_high_cm
+reached 672 uV (1.73 mV before).
+
+The attempt did not land, because its signoff run (.ci/run on a clean clone of d67641a) failed
+the ripple row: 16.1 mV at fast_hot on sample 2, and 10.1 and 10.7 mV on samples 6 and 7,
+against 10 mV. The change moved the extracted netlist's devices, so each locked seed drew new
+mismatch, and on sample 2 the pair's threshold difference came out at 3.83 mV, 2.9 times the
+pair's 1.32 mV sigma. The change itself left the ripple's spread as it was: on the same 24
+draws of the ota's schematic at fast_hot the rms of the 24 ripple figures was 4.43 mV with it
+and 4.37 mV without, and both missed 10 mV on sample 11 (11.65 and 12.0 mV). The circuits were returned
+to those of commit 9283d91, whose locked seeds meet the ripple row, and the misses stand in
+signoff/pending with this attempt's figures.
+
+Ripple margin over mismatch draws
+---------------------------------
+
+The ripple after the filter follows the chopped offset. At fast_hot, where the filter's poles
+are highest, the signoff run of commit d67641a gave about 3.4 mV pp per mV of chopped offset
+at the shunt (16.1 mV for 4.7 mV on sample 2), so the 10 mV row allows about 2.9 mV, a little
+over twice the chopped offset's sigma. That holds in about 96% of draws, and 8 draws pass
+together in only about three runs of four. The draws of commit 9283d91's circuits meet it
+(9.1 mV at worst of 8 in its signoff run, 9.41 mV at worst of 24 in make yield), but any
+change that moves the extracted devices draws anew. The levers are a larger pair, which the
+running bandwidth does not allow (1.13 to 1.15 MHz at slow_cold_high_cm against the 1 MHz row),
+or more filtering at 10 MHz, which costs the same bandwidth. The behavioural model, fed with
+the block runs of the signoff run of commit 77b2440 and evaluated by a scratch script that is
+not committed, gives 3.93 mV pp at fast_hot per mV of chopped offset at the ota's input and a
+running bandwidth of 1.155 MHz at slow_cold_high_cm. The second filter resistor 1.5 times
+larger gives 2.95 mV pp and 1.048 MHz, and all of the filter's resistors and its capacitor
+1.2 times larger give 2.76 mV pp and 1.029 MHz. So a 30% cut in ripple leaves about 3% of
+bandwidth margin, within the model's own 2% error.
+
+Attempt 1 took the second filter resistor from 13 to 19.5 kohm in a scratch copy of commit
+9283d91's circuits (ota extracted, not committed). The trim bench at fast_hot on the locked
+samples 1 to 8 gave 6.92 mV at worst, against 9.11 mV in the signoff run of those circuits,
+and the sine bench gave a running bandwidth of 1.049 MHz at slow_cold_high_cm and 1.059 MHz at
+slow_cold. That is a quarter less ripple for 9% of the bandwidth, which leaves 5% to the row,
+and it would still have left sample 2 of commit d67641a's draws near 12 mV. It was not
+adopted, and this stands in signoff/pending.

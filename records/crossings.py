@@ -4,6 +4,7 @@ Each run's printed output is kept as it came, with its exit status, so a block t
 working there shows in the record.
 """
 
+import argparse
 import subprocess
 from pathlib import Path
 
@@ -24,7 +25,8 @@ OPPOSITE = (("vdd_high_cm_low", ["--at", "vdd=1.89", "--at", "vcm=0.8"]),
 INTRO = """Each block's shortest bench once at the crossings of the specification's ranges that no
 locked corner covers, the ac, running-sine and trim benches with the passives against the
 transistors, and the trimmed offset at the opposite pairings of supply and common mode at
-the typical process and temperature. Every figure is from the schematic. Each section gives
+the typical process and temperature. The ota is simulated from its extracted netlist, as its
+layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each section gives
 the command and what it printed, with its exit status. The crossing corners are defined in
 records/crossings.corners.toml."""
 
@@ -65,7 +67,10 @@ def runs(config_path):
     return items
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m records.crossings")
+    parser.add_argument("--about", required=True, help="whose circuits were run, for the record")
+    args = parser.parse_args(argv)
     config_path = config()
     recorded = []
     for number, (label, command) in enumerate(runs(config_path)):
@@ -76,7 +81,7 @@ def main():
         with open(log, "a") as handle:
             handle.write(f"exit status {result.returncode}\n")
         recorded.append((label, " ".join(command), log))
-    write_logs(RECORD, "Crossings", INTRO, recorded)
+    write_logs(RECORD, "Crossings", f"{INTRO} The runs used {args.about}.", recorded)
 
 
 if __name__ == "__main__":

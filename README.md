@@ -103,10 +103,17 @@ Outside CI, make yield was rerun with the ota extracted (commit 77b2440's circui
 bench, doc/yield.rst). Its 72 samples met the offset and ripple rows (worst trimmed offset
 146 uV at slow_cold_high_cm, worst ripple 9.41 mV at fast_hot), but one sample reached
 153.9 uV at the duty limits at slow_cold_high_cm and one needed code 63 at both slow corners.
-Both stand in signoff/pending, and make offset-model puts the share of such samples at 0.6 to
-2.7% (doc/offset_model.rst). doc/crossings.rst was made with the schematic build of commit
-0797e1d, before the ota was drawn, and has not been rerun; every block bench passed at every
-crossing there, and every row printed there was met.
+make offset-model puts the share of such samples at 0.6 to 2.7% (doc/offset_model.rst). Both
+come from the CMFB sinks after the output chopper, which in weak inversion at ss and -20 C
+turn the tail's common-mode change into offset and carry the largest part of the untrimmed
+offset. Commit d67641a moved them ahead of the output chopper, and its yield run met both rows
+on every sample (doc/yield_cmfb_sinks.rst), but its signoff run missed the ripple row on the
+new mismatch draws of its extracted netlist, so the circuits stayed as they were. The ripple
+row's margin over mismatch draws is thin (doc/failures.rst). All three stand in
+signoff/pending. make crossings was rerun with the ota extracted (commit 9283d91's circuits,
+doc/crossings.rst). Every block bench passed at every crossing and every row printed there was
+met, the closest being the ripple at ss with res and cap low at -20 C and 1.89 V (9.89 mV at
+worst of 8 samples) and the trimmed offset at the duty limits there (123 uV).
 
 Of the gm/ID tool's lookups, 40 of about 33,000 at L 0.26 um or shorter, mostly at widths of
 0.5 to 1.25 um, miss ngspice by more than 2% in gm/ID (worst 3.7%, fu within 8.3%). The
@@ -220,6 +227,7 @@ doc/ with the commands that made them:
 | Target | Runs | Record |
 |---|---|---|
 | `make yield` | the trim bench on mismatch samples 1 to 24 at slow_cold, slow_cold_high_cm and fast_hot | doc/yield.rst |
+| `make yield JOBS=3` on commit d67641a, its record written again under this name by `python3 -m records.write` from the same runs | the same on the circuits with the CMFB sinks ahead of the output chopper, which were not adopted | doc/yield_cmfb_sinks.rst |
 | `make crossings` | each block's shortest bench at the crossings of the ranges that no locked corner covers, the sine, loop and trim benches with the passives against the transistors, and the trimmed offset at 1.89 V with 0.8 V and at 1.71 V with 1.0 V | doc/crossings.rst |
 | `make model-record` | the model bench at every corner over the shunt common mode 0.8, 0.9 and 1.0 V, and on mismatch samples 1 to 8 at fast_hot | doc/model.rst |
 | `make offset-model` | the trimmed offset of 1000 samples drawn from the spreads of the last signoff run's trim samples, set first against those samples | doc/offset_model.rst |

@@ -152,9 +152,12 @@ the measured offset at typical within 0.1 uV on every sample.
 Outside CI, make yield (24 samples at slow_cold, slow_cold_high_cm and fast_hot, the same
 commit's circuits) met the offset row on every sample, with 146 uV at worst at
 slow_cold_high_cm. Two findings stand open. Sample 19 reached 153.9 uV there at the duty
-limits, because its untrimmed offset moves by about 140 uV between the common modes 0.9 and
-1.0 V, which is the common-mode rejection of the stretch row cmrr. Sample 24 needed code 63 at
-both slow corners (its trimmed offset was 47 uV, but an end code fails the part). The draw of
+limits, because its untrimmed offset moves by about 140 uV between the common modes 0.8 and
+1.0 V. The CMFB sinks, which follow the output chopper, take the tail's common-mode change
+and split it by their mismatch. Sample 24 needed code 63 at both slow corners (its trimmed
+offset was 47 uV, but an end code fails the part). A version with the CMFB sinks ahead of the
+output chopper removed both findings in its own yield run, but the new mismatch draws of its
+extracted netlist missed the ripple row, so it was not adopted (doc/failures.rst). The draw of
 1000 samples from the run's spreads (make offset-model, doc/offset_model.rst) puts 0.6 to 2.7%
 of samples at an end code and at most 0.4% over 150 uV inside the range.
 
