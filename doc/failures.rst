@@ -390,31 +390,30 @@ tail's current by 1.45 uA, which the CMFB sinks xm11/xm12 have to take off the s
 At ss, -20 C and 1.0 V they carried only 1.6 uA each, in weak inversion, because their current
 is what the folding sources leave after the pair and the fixed sinks, and their 7% current
 ratio split the change unequally (0.741 against 0.698 uA on sample 10, about 90 uV at the
-input). Their
-static mismatch was also the largest part of the untrimmed offset, which is why sample 24 ran
-out of range.
+input). Their static mismatch was also the largest part of the untrimmed offset, which is why
+sample 24 ran out of range.
 
 Attempt 1 (commit d67641a, reviewed as CM1 to CM3 in doc/design_review.rst) moved the CMFB
 sinks onto the folding nodes, ahead of the output chopper, so that their mismatch and their
 share of the common-mode change are chopped, and cut the fixed sinks and NMOS cascodes to
-16 uA so that the CMFB sinks carry near their amplifier's half tail (8.9 uA at typical, 4.2 to
-4.5 uA at slow_cold_high_cm). In the ota's schematic the unchopped drift on samples 1 to 24 at
+16 uA so that the CMFB sinks carry near their amplifier's half tail (in the ota's schematic
+8.9 uA at typical and 4.2 to 4.5 uA at slow_cold_high_cm). In the ota's schematic the unchopped drift on samples 1 to 24 at
 slow_cold_high_cm fell from an rms of 46.7 to 20.4 uV (worst 117 to 42 uV), and with ideal
 resistors to 9.2 uV, so what remains is mostly the arrays' mismatch. make yield on commit
 d67641a's circuits with the ota extracted (doc/yield_cmfb_sinks.rst) gave at worst 94.7 uV at
 the duty limits at slow_cold, 78.1 uV at slow_cold_high_cm and 57.3 uV at fast_hot, with codes
 at least 19 from either end, so both misses were gone. At fast_hot it missed the ripple row on
-4 of 24 samples (16.1 mV at worst). The untrimmed offset at slow_cold_high_cm
-reached 672 uV (1.73 mV before).
+4 of 24 samples (16.1 mV at worst). The untrimmed offset at slow_cold_high_cm reached 672 uV
+(1.73 mV before).
 
 The attempt did not land, because its signoff run (.ci/run on a clean clone of d67641a) failed
 the ripple row: 16.1 mV at fast_hot on sample 2, and 10.1 and 10.7 mV on samples 6 and 7,
 against 10 mV. The change moved the extracted netlist's devices, so each locked seed drew new
 mismatch, and on sample 2 the pair's threshold difference came out at 3.83 mV, 2.9 times the
-pair's 1.32 mV sigma. The change itself left the ripple's spread as it was: on the same 24
+1.32 mV sigma that the kit's coefficient gives the pair. The change itself left the ripple's spread as it was: on the same 24
 draws of the ota's schematic at fast_hot the rms of the 24 ripple figures was 4.43 mV with it
-and 4.37 mV without, and both missed 10 mV on sample 11 (11.65 and 12.0 mV). The circuits were returned
-to those of commit 9283d91, whose locked seeds meet the ripple row, and the misses stand in
+and 4.37 mV without, and both missed 10 mV on sample 11 (11.65 and 12.0 mV). The circuits
+were returned to those of commit 9283d91, whose locked seeds meet the ripple row, and the misses stand in
 signoff/pending with this attempt's figures.
 
 Ripple margin over mismatch draws
