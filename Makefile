@@ -45,8 +45,6 @@ signoff: tables layout
 # trim yield outside CI: 24 samples at the corners farthest from the trim condition
 YIELD_CORNERS := slow_cold slow_cold_high_cm fast_hot
 YIELD_ABOUT ?= the working tree they were run in
-YIELD_RECORD ?= doc/yield.rst
-YIELD_TITLE ?= Trim yield
 yield: layout
 	mkdir -p build/yield
 	for corner in $(YIELD_CORNERS); do \
@@ -54,7 +52,7 @@ yield: layout
 			> build/yield/$$corner.log 2>&1; \
 		echo "$$corner: signoff sim exit status $$?"; \
 	done
-	$(PYTHON) -m records.write $(YIELD_RECORD) --title "$(YIELD_TITLE)" --about "$(YIELD_ABOUT)" \
+	$(PYTHON) -m records.write doc/yield.rst --title "Trim yield" --about "$(YIELD_ABOUT)" \
 		--command "signoff sim $(CONFIG) trim --corner CORNER --samples 24 -j $(JOBS) --out build/yield/CORNER" \
 		$(foreach corner,$(YIELD_CORNERS),$(corner)=build/yield/$(corner))
 

@@ -5,9 +5,9 @@ Each block's shortest bench once at the crossings of the specification's ranges 
 locked corner covers, the ac, running-sine and trim benches with the passives against the
 transistors, and the trimmed offset at the opposite pairings of supply and common mode at
 the typical process and temperature. The ota is simulated from its extracted netlist, as its
-layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each section gives
-the command and what it printed, with its exit status. The crossing corners are defined in
-records/crossings.corners.toml. The runs used the circuits of commit 9283d91, with the ota extracted.
+layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each
+section gives the command and what it printed, with its exit status. The crossing corners are
+defined in records/crossings.corners.toml. The runs used the circuits of commit 9283d91, with the ota extracted.
 
 Written by records/crossings.py from the runs' output.
 

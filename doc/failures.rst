@@ -376,8 +376,8 @@ The first scratch runs pointed at the ota's tail. With ideal resistors in place 
 arrays and feedback strings (a scratch copy of commit 77b2440's circuits, ota extracted) the
 held CMRR on samples 1 to 24 at slow_cold_high_cm spread as before (63.3 to 99.9 dB against
 63.7 to 98.0 dB), and with the ota's schematic an ideal 60 uA tail raised it from 65.4 to 107.7
-dB to 123.4 to 164.8 dB. A tail of L 4 (every ib mirror at L 4) cut the worst unchopped drift
-only from 117 to 70 uV, because at 0.8 V and -20 C the tail sits 0.1 V above its saturation
+dB to 123.4 to 164.8 dB. A tail of L 4 (every ib mirror at L 4, ota schematic) cut the worst
+drift that chopping leaves, measured as below, only from 117 to 70 uV, because at 0.8 V and -20 C the tail sits 0.1 V above its saturation
 edge, where its output conductance stays high at any length, and there is no room for a
 cascode.
 
@@ -397,7 +397,11 @@ Attempt 1 (commit d67641a, reviewed as CM1 to CM3 in doc/design_review.rst) move
 sinks onto the folding nodes, ahead of the output chopper, so that their mismatch and their
 share of the common-mode change are chopped, and cut the fixed sinks and NMOS cascodes to
 16 uA so that the CMFB sinks carry near their amplifier's half tail (in the ota's schematic
-8.9 uA at typical and 4.2 to 4.5 uA at slow_cold_high_cm). In the ota's schematic the unchopped drift on samples 1 to 24 at
+8.9 uA at typical and 4.2 to 4.5 uA at slow_cold_high_cm). The sinks moved alone were not
+enough: the loop bench at slow_cold_high_cm (ota schematic) then stopped on its own check with
+the output common mode at 0.959 V, more than 0.1 V from half the supply, because the CMFB sinks
+needed almost no current there and their amplifier ran out of range. Cutting the fixed sinks
+mended it (CMFB phase margin 68.7 to 70.7 degrees at the four corners, ota schematic). In the ota's schematic the unchopped drift on samples 1 to 24 at
 slow_cold_high_cm fell from an rms of 46.7 to 20.4 uV (worst 117 to 42 uV), and with ideal
 resistors to 9.2 uV, so what remains is mostly the arrays' mismatch. make yield on commit
 d67641a's circuits with the ota extracted (doc/yield_cmfb_sinks.rst) gave at worst 94.7 uV at

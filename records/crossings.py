@@ -26,9 +26,9 @@ INTRO = """Each block's shortest bench once at the crossings of the specificatio
 locked corner covers, the ac, running-sine and trim benches with the passives against the
 transistors, and the trimmed offset at the opposite pairings of supply and common mode at
 the typical process and temperature. The ota is simulated from its extracted netlist, as its
-layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each section gives
-the command and what it printed, with its exit status. The crossing corners are defined in
-records/crossings.corners.toml."""
+layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each
+section gives the command and what it printed, with its exit status. The crossing corners are
+defined in records/crossings.corners.toml."""
 
 
 def config():
