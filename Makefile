@@ -60,7 +60,8 @@ CROSSINGS_ABOUT ?= the working tree they were run in
 crossings: layout
 	$(PYTHON) -m records.crossings --about "$(CROSSINGS_ABOUT)"
 
-# the model bench over the common-mode range at every corner, and on mismatch samples at fast_hot
+# the model bench over the common-mode range at every corner in both modes (the record's own runs),
+# and on mismatch samples at fast_hot in each mode
 MODEL_ABOUT ?= the working tree it was run in
 model-record: layout
 	mkdir -p build/model_cm build/model_samples
@@ -71,7 +72,10 @@ model-record: layout
 	done
 	signoff sim $(CONFIG) model --corner fast_hot --samples 8 -j 4 --out build/model_samples \
 		> build/model_samples.log 2>&1; echo "fast_hot samples: signoff sim exit status $$?"
-	$(PYTHON) -m model.record --cm build/model_cm --samples build/model_samples --out doc/model.rst --about "$(MODEL_ABOUT)"
+	signoff sim $(CONFIG) model --corner fast_hot --samples 8 --at g50=1 -j 4 --out build/model_samples_g50 \
+		> build/model_samples_g50.log 2>&1; echo "fast_hot samples at 50 V/V: signoff sim exit status $$?"
+	$(PYTHON) -m model.record --cm build/model_cm --samples build/model_samples --samples-g50 build/model_samples_g50 \
+		--out doc/model.rst --about "$(MODEL_ABOUT)"
 
 # trimmed offset over 1000 drawn samples, from the trim samples of the last whole signoff run
 OFFSET_RUN ?= build/signoff/thumbtrim

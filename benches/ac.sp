@@ -34,18 +34,27 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 thumbtrim
+* gain select; a g50 given at the corner comes ahead of this default in the deck and takes
+* precedence, and the deck writes the gain it ran at for its script to check
+.param g50 = 0
+.param gain = {20 + 30*g50}
+.csparam gain = {gain}
+vg50 g50s 0 {g50*vdd}
+rg50 g50s g50 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 
 * outputs at rest, then at +-0.4 V a side
 .control
+echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
 let shunt_dc = vector(3)
 let shunt_dc[0] = 0
-let shunt_dc[1] = 0.02
-let shunt_dc[2] = -0.02
+let shunt_dc[1] = 0.4 / gain
+let shunt_dc[2] = -0.4 / gain
 let index = 0
 while index < 3
   alter @vshp[dc] = shunt_dc[index]

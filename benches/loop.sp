@@ -4,7 +4,7 @@ thumbtrim loop: differential and common-mode loop gain by Tian's method, chopper
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* shunt at rest, then at +-20 mV for +-0.4 V a side
+* shunt at rest, then at full scale for +-0.4 V a side
 vcm cm 0 {vcm}
 vshp shp cm dc 0
 vshn cm shn dc 0
@@ -32,7 +32,15 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 oap oan lap lan cmo cmi thumbtrim_open
+* gain select; a g50 given at the corner comes ahead of this default in the deck and takes
+* precedence, and the deck writes the gain it ran at for its script to check
+.param g50 = 0
+.param gain = {20 + 30*g50}
+.csparam gain = {gain}
+vg50 g50s 0 {g50*vdd}
+rg50 g50s g50 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 oap oan lap lan cmo cmi thumbtrim_open
 cloadp outp 0 3p
 cloadn outn 0 3p
 
@@ -46,12 +54,15 @@ vzc cmi cmo dc 0 ac 0
 izc 0 cmo dc 0 ac 0
 
 .control
+echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
+
+* at rest
 op
 let out_cm = (v(outp) + v(outn)) / 2
+let out_rest = v(outp) - v(outn)
 wrdata loop_op.txt out_cm
-
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
 ac dec 30 1 1g
@@ -66,7 +77,6 @@ let vyn_im = imag(v(lan))
 wrdata loop_dm_voltage.txt vxp_re vxp_im vxn_re vxn_im vyp_re vyp_im vyn_re vyn_im
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
-
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
 ac dec 30 1 1g
@@ -77,7 +87,6 @@ let in_im = imag(i(vzn))
 wrdata loop_dm_current.txt ip_re ip_im in_re in_im
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
-
 alter @vzc[acmag] = 1
 ac dec 30 1 1g
 let vx_re = real(v(cmo))
@@ -86,7 +95,6 @@ let vy_re = real(v(cmi))
 let vy_im = imag(v(cmi))
 wrdata loop_cm_voltage.txt vx_re vx_im vy_re vy_im
 alter @vzc[acmag] = 0
-
 alter @izc[acmag] = 1
 ac dec 30 1 1g
 let i_re = real(i(vzc))
@@ -94,15 +102,19 @@ let i_im = imag(i(vzc))
 wrdata loop_cm_current.txt i_re i_im
 alter @izc[acmag] = 0
 
-* differential loop gain at low frequency with the outputs at +0.4 and -0.4 V a side
-alter @vshp[dc] = 0.02
-alter @vshn[dc] = 0.02
+* then with the outputs at +0.4 and -0.4 V a side, the shunt driven about the rest point so
+* that a sample's own offset, times the noise gain, does not move the swing
+setplot const
+let swing_high = (0.8 - op1.out_rest) / (2 * gain)
+let swing_low = (-0.8 - op1.out_rest) / (2 * gain)
+alter @vshp[dc] = swing_high
+alter @vshn[dc] = swing_high
 op
 let out_diff = v(outp) - v(outn)
 wrdata loop_swing_high_op.txt out_diff
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
-ac dec 10 1 10
+ac dec 30 1 1g
 let vxp_re = real(v(oap))
 let vxp_im = imag(v(oap))
 let vxn_re = real(v(oan))
@@ -116,7 +128,7 @@ alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
-ac dec 10 1 10
+ac dec 30 1 1g
 let ip_re = real(i(vzp))
 let ip_im = imag(i(vzp))
 let in_re = real(i(vzn))
@@ -124,15 +136,29 @@ let in_im = imag(i(vzn))
 wrdata loop_swing_high_current.txt ip_re ip_im in_re in_im
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
+alter @vzc[acmag] = 1
+ac dec 30 1 1g
+let vx_re = real(v(cmo))
+let vx_im = imag(v(cmo))
+let vy_re = real(v(cmi))
+let vy_im = imag(v(cmi))
+wrdata loop_swing_high_cm_voltage.txt vx_re vx_im vy_re vy_im
+alter @vzc[acmag] = 0
+alter @izc[acmag] = 1
+ac dec 30 1 1g
+let i_re = real(i(vzc))
+let i_im = imag(i(vzc))
+wrdata loop_swing_high_cm_current.txt i_re i_im
+alter @izc[acmag] = 0
 
-alter @vshp[dc] = -0.02
-alter @vshn[dc] = -0.02
+alter @vshp[dc] = swing_low
+alter @vshn[dc] = swing_low
 op
 let out_diff = v(outp) - v(outn)
 wrdata loop_swing_low_op.txt out_diff
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
-ac dec 10 1 10
+ac dec 30 1 1g
 let vxp_re = real(v(oap))
 let vxp_im = imag(v(oap))
 let vxn_re = real(v(oan))
@@ -146,7 +172,7 @@ alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
-ac dec 10 1 10
+ac dec 30 1 1g
 let ip_re = real(i(vzp))
 let ip_im = imag(i(vzp))
 let in_re = real(i(vzn))
@@ -154,5 +180,19 @@ let in_im = imag(i(vzn))
 wrdata loop_swing_low_current.txt ip_re ip_im in_re in_im
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
+alter @vzc[acmag] = 1
+ac dec 30 1 1g
+let vx_re = real(v(cmo))
+let vx_im = imag(v(cmo))
+let vy_re = real(v(cmi))
+let vy_im = imag(v(cmi))
+wrdata loop_swing_low_cm_voltage.txt vx_re vx_im vy_re vy_im
+alter @vzc[acmag] = 0
+alter @izc[acmag] = 1
+ac dec 30 1 1g
+let i_re = real(i(vzc))
+let i_im = imag(i(vzc))
+wrdata loop_swing_low_cm_current.txt i_re i_im
+alter @izc[acmag] = 0
 .endc
 .end

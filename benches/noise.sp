@@ -32,11 +32,20 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 thumbtrim
+* gain select; a g50 given at the corner comes ahead of this default in the deck and takes
+* precedence, and the deck writes the gain it ran at for its script to check
+.param g50 = 0
+.param gain = {20 + 30*g50}
+.csparam gain = {gain}
+vg50 g50s 0 {g50*vdd}
+rg50 g50s g50 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 
 .control
+echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
 op

@@ -21,7 +21,11 @@ vpo1b po1b 0 0
 vpo2 po2 0 0
 vpo2b po2b 0 {vdd}
 
-xdut vdd vss sump sumn oap oan dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib cmo cmi folda foldb ota
+* 20 V/V compensation
+vsel sel 0 0
+vselb selb 0 {vdd}
+
+xdut vdd vss sump sumn oap oan dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib cmo cmi folda foldb sel selb ota
 
 * dc servo on the differential mode only, so that it leaves the common-mode loops alone
 bsp sp 0 v = {vcm} - 0.5 * (v(oap) - v(oan))

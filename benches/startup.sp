@@ -31,7 +31,10 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 thumbtrim
+* gain select low, 20 V/V
+rg50 g50 0 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 

@@ -1,4 +1,4 @@
-thumbtrim step: 40 mV shunt step, 0.8 V differential output step, choppers running
+thumbtrim step: full-scale shunt step, 0.8 V differential at the outputs, choppers running
 .include cells/thumbtrim.spice
 
 vdd vdd 0 {vdd}
@@ -6,8 +6,8 @@ vss vss 0 0
 
 * shunt around the common mode, 10 mohm, then the 100 ohm lines
 vcm cm 0 {vcm}
-vshp shp cm pwl(0 0 1.5u 0 1.501u 20m)
-vshn cm shn pwl(0 0 1.5u 0 1.501u 20m)
+vshp shp cm pwl(0 0 1.5u 0 1.501u {0.4/gain})
+vshn cm shn pwl(0 0 1.5u 0 1.501u {0.4/gain})
 rshp shp sp 5m
 rshn shn sn 5m
 rlinep sp inp 100
@@ -34,11 +34,20 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 thumbtrim
+* gain select; a g50 given at the corner comes ahead of this default in the deck and takes
+* precedence, and the deck writes the gain it ran at for its script to check
+.param g50 = 0
+.param gain = {20 + 30*g50}
+.csparam gain = {gain}
+vg50 g50s 0 {g50*vdd}
+rg50 g50s g50 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 
 .control
+echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
 option interp

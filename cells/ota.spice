@@ -1,5 +1,5 @@
 * thumbtrim chopper ota: chopped folded cascode, miller second stages, cmfb
-.subckt ota vdd vss sump sumn outp outn dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib cmo cmi folda foldb
+.subckt ota vdd vss sump sumn outp outn dacp dacn ph1 ph1b ph2 ph2b po1 po1b po2 po2b ib cmo cmi folda foldb sel selb
 
 * bias reference, 10 uA in from the bias cell
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 12.5, L 1, 10 uA
@@ -82,15 +82,34 @@ xm14 outn o1b vss vss sky130_fd_pr__nfet_01v8 w=38 l=1 ad=11.02 as=11.02 pd=76.5
 xm15 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
 xm16 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm/ID 6.6, L 3, 112 uA
 
-* miller compensation with nulling resistors
+* miller compensation with nulling resistors, 1.12 pF a side for the common mode in both modes
+* at 50 V/V the switched 0.29 pF crosses to the other side, so the differential miller
+* capacitance falls to 0.55 pF and the loop keeps its crossover at a noise gain of 51, while
+* the common-mode loop sees the same 1.12 pF and keeps its own
 xrza outp za vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm
 xrzb outn zb vss sky130_fd_pr__res_high_po_0p69 l=1 $ about 1 kohm
-xcca za o1a sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ 1.1 pF
-xccb zb o1b sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 $ 1.1 pF
+xcca za o1a sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3 $ 0.83 pF
+xccb zb o1b sky130_fd_pr__cap_mim_m3_1 w=20.3 l=20.3 $ 0.83 pF
+xcxa xa o1a sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 $ 0.29 pF
+xcxb xb o1b sky130_fd_pr__cap_mim_m3_1 w=11.8 l=11.8 $ 0.29 pF
+
+* compensation switches, in series with the switched part only, on the nulling-resistor side
+* lvt halves: at ss, -20 C and 1.71 V standard halves reach 70 kohm at the 0.93 V output common
+* mode and cost 6 degrees of differential margin at 50 V/V
+xs2an xa selb za vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2ap xa sel za vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs5an xa sel zb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5ap xa selb zb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs2bn xb selb zb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2bp xb sel zb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs5bn xb sel za vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs5bp xb selb za vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cmfb sense divider, bypassed
-xrsa outp cms vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
-xrsb outn cms vss sky130_fd_pr__res_high_po_0p69 l=420 $ 200 kohm
+* 800 kohm, not 200: the divider loads the second stage, and at 50 V/V, ff, 110 C and
+* +-0.4 V a side the larger value lifts the loop gain from 80.0 to 81.8 dB
+xrsa outp cms vss sky130_fd_pr__res_high_po_0p69 l=1680 $ 800 kohm
+xrsb outn cms vss sky130_fd_pr__res_high_po_0p69 l=1680 $ 800 kohm
 xcsa outp cms sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF
 xcsb outn cms sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 130 fF
 

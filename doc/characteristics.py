@@ -1,6 +1,6 @@
 """Prints the datasheet's electrical characteristics table from one signoff run.
 
-    python3 doc/characteristics.py --run build/signoff/thumbtrim
+    python3 doc/characteristics.py --run build/signoff/thumbtrim [--gain 50]
 
 Minimum and maximum are over the four corners and, where a row runs them, the mismatch samples;
 typical is the typical corner (the median of its samples where it has several). Row figures are
@@ -56,6 +56,27 @@ TABLE = [
     ("Area of the ota core", "bounding box of the drawn cell", "row area", "um2", 0, "drawn layout"),
 ]
 
+# the 50 V/V mode, g50 high; the trim codes are the ones found at 20 V/V
+TABLE_G50 = [
+    ("Gain error against 50 V/V", "choppers running, lines included", "row function_g50", "%", 3, EXTRACTED),
+    ("Gain error against 50 V/V", "choppers held", "row gain_error_g50", "%", 3, EXTRACTED),
+    ("Bandwidth after the filter, -3 dB", "choppers held, .ac", "row bandwidth_g50", "MHz", 3, EXTRACTED),
+    ("Bandwidth after the filter, -3 dB", "choppers running, six tones", "row running_bandwidth_g50", "MHz", 3, EXTRACTED),
+    ("Settling to 1% of a 0.8 V step", "choppers running", "row settling_g50", "us", 2, EXTRACTED),
+    ("Phase margin, differential loop", "choppers held", "row phase_margin_g50", "deg", 1, EXTRACTED),
+    ("Phase margin, common-mode loop", "choppers held", "row cmfb_phase_margin_g50", "deg", 1, EXTRACTED),
+    ("Loop gain at low frequency", "outputs at +-0.4 V a side", "row loop_gain_swing_g50", "dB", 1, EXTRACTED),
+    ("Offset at the shunt after trim", "codes from the 20 V/V trim, 8 samples a corner", "row offset_g50", "uV", 0, EXTRACTED),
+    ("Offset at the shunt after trim", "clock duty 50 +-0.3%, model's duty term", "row offset_duty_g50", "uV", 0, "transistors and model"),
+    ("Ripple after the filter", "peak to peak, 8 samples a corner", "row ripple_g50", "mV", 2, EXTRACTED),
+    ("Input-referred noise at 10 MHz", "choppers held, .noise estimate", "row noise_g50", "nV/rtHz", 1, EXTRACTED),
+    ("Gain switching, settling to 1%", "g50 either way, clock running, two corners", "row gain_switch_settling", "us", 2, EXTRACTED),
+    ("Gain switching, output common-mode move", "g50 either way, clock running, two corners", "row gain_switch_common_mode", "mV", 1, EXTRACTED),
+    ("Bandwidth after the filter, held", "model", "model:bw_model_mhz", "MHz", 3, "model, from block runs"),
+    ("Model against transistors, held bandwidth", "model_bandwidth_g50 row", "row model_bandwidth_g50", "%", 1, "model and transistors"),
+]
+G50_FOLDER = "_g50_1"
+
 
 class TableError(RuntimeError):
     pass
@@ -81,17 +102,19 @@ def row_values(run):
     return found
 
 
-def bench_values(run, bench, name):
-    folders = sorted((Path(run) / "spec" / bench).glob("*"))
+def bench_values(run, bench, name, gain=20):
+    """A bench's figure from each of its folders in the run, of the 20 or the 50 V/V mode."""
+    folders = [folder for folder in sorted((Path(run) / "spec" / bench).glob("*"))
+               if (G50_FOLDER in folder.name) == (gain == 50)]
     if not folders:
-        raise TableError(f"{run}: no folders of bench {bench}")
+        raise TableError(f"{run}: no folders of bench {bench} at {gain} V/V")
     values = []
     for folder in folders:
         log = folder / "command.log" if (folder / "command.log").is_file() else folder / "post.log"
         found, failure = figures(log)
         if failure or name not in found:
             raise TableError(f"{log}: no figure {name}")
-        values.append((corner_of(folder.name.split("_sample_")[0].split("_vcm_")[0]), found[name]))
+        values.append((corner_of(folder.name.split("_sample_")[0].split("_vcm_")[0].split("_g50_")[0]), found[name]))
     return values
 
 
@@ -121,12 +144,13 @@ def summary(values, digits):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/characteristics.py")
     parser.add_argument("--run", default="build/signoff/thumbtrim")
+    parser.add_argument("--gain", type=int, choices=(20, 50), default=20)
     args = parser.parse_args(argv)
     rows = row_values(args.run)
     bounds = limits()
     print("| Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |")
     print("|---|---|---|---|---|---|---|---|")
-    for parameter, conditions, source, unit, digits, made in TABLE:
+    for parameter, conditions, source, unit, digits, made in TABLE_G50 if args.gain == 50 else TABLE:
         bound = ""
         if source.startswith("row "):
             name = source[4:]
@@ -136,7 +160,7 @@ def main(argv=None):
             values = rows[name]
         else:
             bench, figure = source.split(":")
-            values = bench_values(args.run, bench, figure)
+            values = bench_values(args.run, bench, figure, args.gain)
         low, typical, high = summary(values, digits)
         print(f"| {parameter} | {conditions} | {low} | {typical} | {high} | {unit} | {bound} | {made} |")
 

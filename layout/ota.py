@@ -7,10 +7,12 @@ row's gate tracks (horizontal met2, one per gate net). Above each row runs a cha
 of horizontal met2 tracks, one per drain or source net of that row: every drain and
 source column rises on met1 to its net's track. Vertical met3 trunks on the left join
 the tracks of each net, and carry the port labels. The Miller and CMFB capacitors
-stand in a column on the right, reached by tracks drawn out to them.
+stand right of the rows, reached by tracks drawn out to them, and each switched Miller
+capacitor stands beside the fixed one of its side.
 
 The input pair is a common-centroid ABBA array with a dummy finger at each end and a
-guard ring; the folding sources, sinks and second stages are interdigitated ABBA.
+guard ring; the folding sources, sinks and second stages are interdigitated ABBA. In
+the chopper rows the compensation switches of side b mirror those of side a.
 Every coordinate is typed out by the rules below; there is no router.
 
 Usage: python3 layout/ota.py [--out build/gds/ota.gds]
@@ -171,11 +173,12 @@ def ota_rows():
     nf, pf = "nfet_01v8", "pfet_01v8"
     nl, pl = "nfet_01v8_lvt", "pfet_01v8_lvt"
     res = Row("resistors", "r", [
-        Resistor("xrsa", "outp", "cms", 420, 10),   # cmfb sense, 200 kohm each
-        Resistor("xrsb", "outn", "cms", 420, 10),
-        Resistor("xrra", "vdd", "cmr", 420, 10),    # cmfb reference at half supply
-        Resistor("xrrb", "cmr", "vss", 420, 10),
-        Resistor("xrb1", "vdd", "pbcr", 116, 4),    # pmos cascode bias, 55 kohm
+        # 70 um segments keep this row about as wide as the sinks row
+        Resistor("xrsa", "outp", "cms", 1680, 24),  # cmfb sense, 800 kohm each
+        Resistor("xrsb", "outn", "cms", 1680, 24),
+        Resistor("xrra", "vdd", "cmr", 420, 6),     # cmfb reference at half supply
+        Resistor("xrrb", "cmr", "vss", 420, 6),
+        Resistor("xrb1", "vdd", "pbcr", 116, 2),    # pmos cascode bias, 55 kohm
         Resistor("xrb0", "nbcr", "vss", 52, 2),     # nmos cascode bias, 25 kohm
         Resistor("xrza", "outp", "za", 1, 1),       # Miller nulling resistors
         Resistor("xrzb", "outn", "zb", 1, 1),
@@ -204,7 +207,7 @@ def ota_rows():
         units("A", 5.5, 1, nf, "xm7", "sna", {"A": ("pbc", "o1a")}),
         units("A", 5.5, 1, nf, "xm8", "snb", {"A": ("pbc", "o1b")}),
         units("ABBA", 9.5, 1, nf, "xm13/xm14", "vss", {"A": ("o1a", "outp"), "B": ("o1b", "outn")}),
-    ], extra=["o1a", "za"])
+    ], extra=["o1a", "za", "xa"])
     pair = Row("pair", "n", [
         # ABBA with a dummy finger at each end, tied off to tail
         Array("xm1/xm2", nl, 8.5, 1,
@@ -220,6 +223,11 @@ def ota_rows():
         units_single("xso3n", nf, 1, 0.15, "folda", "po2", "dacn"),
         units_single("xso2n", nf, 1, 0.15, "foldb", "po1", "dacn"),
         units_single("xso4n", nf, 1, 0.15, "foldb", "po2", "dacp"),
+        # compensation switches, the b side mirroring the a side
+        units_single("xs2an", nl, 2, 0.15, "xa", "selb", "za"),
+        units_single("xs5an", nl, 2, 0.15, "xa", "sel", "zb"),
+        units_single("xs5bn", nl, 2, 0.15, "za", "sel", "xb"),
+        units_single("xs2bn", nl, 2, 0.15, "zb", "selb", "xb"),
     ], extra=["o1b", "zb"])
     pchop = Row("pchop", "p", [
         units_single("xsi1p", pl, 2, 0.35, "sump", "ph1b", "gp"),
@@ -230,6 +238,10 @@ def ota_rows():
         units_single("xso3p", pf, 4, 0.15, "folda", "po2b", "dacn"),
         units_single("xso2p", pf, 4, 0.15, "foldb", "po1b", "dacn"),
         units_single("xso4p", pf, 4, 0.15, "foldb", "po2b", "dacp"),
+        units_single("xs2ap", pl, 4, 0.35, "xa", "sel", "za"),
+        units_single("xs5ap", pl, 4, 0.35, "xa", "selb", "zb"),
+        units_single("xs5bp", pl, 4, 0.35, "za", "selb", "xb"),
+        units_single("xs2bp", pl, 4, 0.35, "zb", "sel", "xb"),
     ])
     pcas = Row("pcas", "p", [
         units("A", 15, 0.5, pf, "xm5", "dacp", {"A": ("nbpcr", "o1a")}),
@@ -258,33 +270,45 @@ def units_single(name, kind, w, l, a, gate, b):
 
 CAPS = [
     # name, top plate, bottom plate, side (um), row whose channel reaches it
-    Cap("xcca", "za", "o1a", 23.5, "second"),
-    Cap("xccb", "zb", "o1b", 23.5, "nchop"),
+    Cap("xcca", "za", "o1a", 20.3, "second"),
+    Cap("xccb", "zb", "o1b", 20.3, "nchop"),
+    Cap("xcxa", "xa", "o1a", 11.8, "second"),
+    Cap("xcxb", "xb", "o1b", 11.8, "nchop"),
     Cap("xcsa", "outp", "cms", 8, "pcas"),
     Cap("xcsb", "outn", "cms", 8, "loads"),
 ]
 
-# trunk order, left to right: the input nets nested symmetrically (sump, gp, gn, sumn),
-# the other pairs side by side, the clocks last
+# trunk order, left to right: the input nets nested as in the channels, the compensation
+# nets nested between the outputs, the other pairs side by side, the clocks and the gain
+# select last
 TRUNKS = ["vss", "vdd", "sump", "gp", "gn", "sumn", "tail", "folda", "foldb", "dacp", "dacn",
-          "o1a", "o1b", "outp", "outn", "za", "zb", "sna", "snb", "cms", "cmr",
+          "o1a", "o1b", "outp", "za", "xa", "xb", "zb", "outn", "snb", "sna", "cms", "cmr",
           "cmi", "cmo", "cmt", "cmds", "cmdr", "ib", "pb", "pbc",
-          "nbs", "nbcr", "nbpcr", "pbcr", "ph1", "ph2", "ph1b", "ph2b", "po1", "po2", "po1b", "po2b"]
+          "nbs", "nbcr", "nbpcr", "pbcr", "ph1", "ph2", "ph1b", "ph2b", "po1", "po2", "po1b", "po2b",
+          "sel", "selb"]
 
-# differential pairs: adjacent tracks of equal length, adjacent trunks
+# differential pairs: tracks of equal length, and neighbouring tracks and trunks unless a
+# nested group stands between them
 PAIRS = [("sump", "sumn"), ("gp", "gn"), ("folda", "foldb"), ("dacp", "dacn"), ("o1a", "o1b"),
-         ("outp", "outn"), ("za", "zb"), ("sna", "snb"), ("ph1", "ph2"), ("ph1b", "ph2b"),
-         ("po1", "po2"), ("po1b", "po2b")]
+         ("outp", "outn"), ("za", "zb"), ("xa", "xb"), ("sna", "snb"), ("ph1", "ph2"),
+         ("ph1b", "ph2b"), ("po1", "po2"), ("po1b", "po2b"), ("sel", "selb")]
+
+
+# nested groups: the input nets, so that each summing node has a gate net beside it, and
+# the compensation nets, so that every neighbour of one side's net is its mirror's on the
+# other side or a net of the same side
+NESTED = [("sump", "gp", "gn", "sumn"), ("dacp", "za", "xa", "xb", "zb", "dacn"),
+          ("za", "xa", "xb", "zb")]
 
 
 def pair_order(nets):
-    """Puts each net of a differential pair next to its partner, and nests the input
-    nets as sump, gp, gn, sumn so that each summing node has a gate net beside it."""
-    if {"sump", "sumn", "gp", "gn"} <= set(nets):
-        k = min(nets.index(n) for n in ("sump", "sumn", "gp", "gn"))
-        rest = [n for n in nets if n not in ("sump", "sumn", "gp", "gn")]
-        nets = rest[:k] + ["sump", "gp", "gn", "sumn"] + rest[k:]
-        return nets[:k + 4] + pair_order(nets[k + 4:]) if k == 0 else pair_order(nets[:k]) + nets[k:k + 4] + pair_order(nets[k + 4:])
+    """Puts each net of a differential pair next to its partner, and each group of
+    NESTED in its own order where all of the group is present."""
+    for group in NESTED:
+        if set(group) <= set(nets):
+            k = min(nets.index(n) for n in group)
+            rest = [n for n in nets if n not in group]
+            return pair_order(rest[:k]) + list(group) + pair_order(rest[k:])
     out = []
     for n in nets:
         if n in out:
@@ -298,7 +322,8 @@ def pair_order(nets):
 
 
 PORTS = ["vdd", "vss", "sump", "sumn", "outp", "outn", "dacp", "dacn", "ph1", "ph1b",
-         "ph2", "ph2b", "po1", "po1b", "po2", "po2b", "ib", "cmo", "cmi", "folda", "foldb"]
+         "ph2", "ph2b", "po1", "po1b", "po2", "po2b", "ib", "cmo", "cmi", "folda", "foldb",
+         "sel", "selb"]
 
 
 # ---------------------------------------------------------------- drawing
@@ -497,30 +522,32 @@ class Ota:
         for row in self.rows:
             y = self.draw_row(row, y, xl)
         ytop = y
-        # capacitors right of the rows, each level with its row's channel
-        placed = []
+        # capacitors right of the rows, each level with its row's channel, and right of
+        # any capacitor placed before it at that height
+        self.cap_boxes = []
         for c in CAPS:
             ty = self.channel[c.row]
             yb_, yt_ = ty[c.bottom], ty[c.top]
             mid = (yb_ + yt_) / 2
             y0 = mid - c.side / 2
-            for (p0, p1) in placed:
-                if y0 - 0.2 < p1 + 1.5 and y0 + c.side + 0.2 > p0 - 1.5:
-                    raise ValueError(f"{c.name} overlaps another capacitor; move it to another row")
             if not (y0 + 0.5 < min(yb_, yt_) and max(yb_, yt_) < y0 + c.side - 0.5):
                 raise ValueError(f"{c.name}: its tracks fall outside its plate")
-            placed.append((y0, y0 + c.side))
             xc = max(xr for (r0, r1, xr) in self.spans if r0 < y0 + c.side + 2 and r1 > y0 - 2) + 2.0
-            self.draw_cap(c, xc, y0, yb_, yt_)
+            for (_, p0, right, p1) in self.cap_boxes:
+                if y0 - 0.2 < p1 + 1.5 and y0 + c.side + 0.2 > p0 - 1.5:
+                    xc = max(xc, right + 2.0)
+            right = self.draw_cap(c, xc, y0, yb_, yt_)
+            self.cap_boxes.append((xc, y0, right, y0 + c.side))
             self.cap_right = max(getattr(self, "cap_right", 0.0), xc + c.side + 6.0)
-        ytop = max(ytop, max(p1 for _, p1 in placed) + 1.0)
+        ytop = max(ytop, max(p1 for (_, _, _, p1) in self.cap_boxes) + 1.0)
         # the two nets of a differential pair run equally far along a channel
         for ty in list(self.channel.values()) + list(self.levels.values()):
             for a, b in PAIRS:
                 if a in ty and b in ty:
                     far = max(seg[2] for n in (a, b) for seg in self.tracks[n] if seg[0] == ty[n])
                     for n in (a, b):
-                        self.track(n, ty[n], far - 0.4, far)
+                        end = self.stub_end(ty[n], far)
+                        self.track(n, ty[n], end - 0.4, end)
         # trunks: each net's tracks end on its trunk
         for net, segs in self.tracks.items():
             if net not in xs:
@@ -549,6 +576,16 @@ class Ota:
         right = max(max(xr for (_, _, xr) in self.spans), self.cap_right)
         d.box("boundary", -0.5, -0.5, right, ytop + 0.5)
 
+    def stub_end(self, y, far):
+        """Where a track drawn out to `far` for length matching must stop instead. It
+        stops short of any capacitor in its way, because under another side's plate it
+        would couple to that side's Miller node."""
+        end = far
+        for (x0, y0, _, y1) in self.cap_boxes:
+            if y0 - 0.2 - TRACK < y < y1 + 0.2 + TRACK and x0 < far:
+                end = min(end, x0 - 0.5)
+        return end
+
     def draw_cap(self, c, x0, y0, yb_, yt_):
         d = self.d
         w = c.side
@@ -569,6 +606,7 @@ class Ota:
         d.square("via3", xi + 0.5, yt_ - 0.2, 0.2)
         d.square("via2", xi + 0.5, yt_, 0.2)
         self.track(c.top, yt_, xi + 0.3, xi + 0.7)
+        return xi + 1.0
 
 
 def main(argv=None):

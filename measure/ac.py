@@ -2,9 +2,8 @@
 
 import numpy as np
 
-from measure.waves import WaveError, falling_crossing, figure, read, run, run_dir
+from measure.waves import WaveError, falling_crossing, figure, mode_gain, read, run, run_dir
 
-GAIN = 20.0
 BIASES = ("rest", "high", "low")
 
 
@@ -19,8 +18,8 @@ def bandwidth(frequency, gain):
     return falling_crossing(frequency, magnitude, magnitude[0] - 20 * np.log10(np.sqrt(2)))
 
 
-def gain_error_pct(gain):
-    return 100 * abs(abs(gain[0]) / GAIN - 1)
+def gain_error_pct(gain, nominal):
+    return 100 * abs(abs(gain[0]) / nominal - 1)
 
 
 def worst(values, pick):
@@ -30,11 +29,12 @@ def worst(values, pick):
 
 
 def main():
+    nominal = mode_gain()
     errors, widths = [], []
     for bias in BIASES:
         frequency, gain = response(read(run_dir() / f"ac_{bias}.txt",
                                         ["frequency", "out_re", "out_im", "in_re", "in_im"]))
-        errors.append(gain_error_pct(gain))
+        errors.append(gain_error_pct(gain, nominal))
         widths.append(bandwidth(frequency, gain))
     figure("gain_error_pct", worst(errors, max))
     figure("bw_mhz", worst(widths, min) / 1e6)

@@ -4,10 +4,9 @@ import os
 
 import numpy as np
 
-from measure.waves import WaveError, figure, period_mean, read, run, run_dir
+from measure.waves import WaveError, figure, mode_gain, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
-GAIN = 20.0
 
 # averaging windows of the shunt levels, the last 10 periods of each
 LEVELS = {"negative": 1.5e-6, "zero": 3.5e-6, "positive": 5.5e-6}
@@ -33,8 +32,8 @@ def gain(result):
     return (out_pos - out_neg) / step
 
 
-def gain_error_pct(measured):
-    return 100 * abs(measured / GAIN - 1)
+def gain_error_pct(measured, nominal):
+    return 100 * abs(measured / nominal - 1)
 
 
 def supply_current(data):
@@ -57,14 +56,15 @@ def folding(data, supply):
 def main():
     names = ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)", "i(vdd)",
              "v(xdut.xcore.folda)", "v(xdut.xcore.foldb)"]
+    nominal = mode_gain()
     data = read(run_dir() / "function.txt", names)
     result = levels(data)
     measured = gain(result)
-    figure("gain_error_pct", gain_error_pct(measured))
+    figure("gain_error_pct", gain_error_pct(measured, nominal))
     figure("gain_vv", measured)
     figure("idd_ma", supply_current(data) * 1e3)
     out_zero, in_zero = result["zero"]
-    figure("output_offset_mv", (out_zero - GAIN * in_zero) * 1e3)
+    figure("output_offset_mv", (out_zero - nominal * in_zero) * 1e3)
     least, swing = folding(data, supply_voltage())
     figure("fold_vsd_min_v", least)
     figure("fold_swing_mv", swing * 1e3)

@@ -12,7 +12,7 @@ import os
 
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run, run_dir
+from measure.waves import WaveError, figure, mode_gain, read, run, run_dir
 
 # a wrong-sign cmfb drives the outputs toward a rail
 CM_BAND = 0.1
@@ -75,9 +75,9 @@ def differential(folder, stem="loop_dm"):
     return voltage["frequency"], loop_gain(voltage_x, voltage_y, current_y)
 
 
-def common_mode(folder):
-    voltage = read(folder / "loop_cm_voltage.txt", ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"])
-    current = read(folder / "loop_cm_current.txt", ["frequency", "i_re", "i_im"])
+def common_mode(folder, stem="loop_cm"):
+    voltage = read(folder / f"{stem}_voltage.txt", ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"])
+    current = read(folder / f"{stem}_current.txt", ["frequency", "i_re", "i_im"])
     check_same_frequencies(voltage, current)
     current_y = -complex_column(current, "i")
     return voltage["frequency"], loop_gain(complex_column(voltage, "vx"), complex_column(voltage, "vy"), current_y)
@@ -113,19 +113,43 @@ def swing_gain(folder):
     return min(gains)
 
 
+# the three operating points: outputs at rest, and at +0.4 and -0.4 V a side
+POINTS = {"rest": ("loop_dm", "loop_cm"), "high": ("loop_swing_high", "loop_swing_high_cm"),
+          "low": ("loop_swing_low", "loop_swing_low_cm")}
+
+
+def margins(folder):
+    """Each loop's phase margin and crossover at each point, and the point of the least margin."""
+    found = {}
+    for point, (dm_stem, cm_stem) in POINTS.items():
+        frequency, gain = differential(folder, dm_stem)
+        dm = phase_margin(frequency, gain)
+        frequency, gain = common_mode(folder, cm_stem)
+        cm = phase_margin(frequency, gain, inverted_start=True)
+        found[point] = (dm, cm)
+    return found
+
+
+def least(found, index):
+    """The point whose margin (index 0 differential, 1 common mode) is least, with it."""
+    point = min(found, key=lambda name: found[name][index][0])
+    return point, found[point][index]
+
+
 def main():
     folder = run_dir()
+    mode_gain(folder)
+    check_common_mode(folder)
+    found = margins(folder)
+    for index, loop in ((0, "dm"), (1, "cm")):
+        point, (margin, crossing) = least(found, index)
+        figure(f"pm_{loop}_deg", margin)
+        figure(f"fc_{loop}_mhz", crossing / 1e6)
+        figure(f"pm_{loop}_rest_deg", found["rest"][index][0])
     frequency, gain = differential(folder)
-    margin, crossing = phase_margin(frequency, gain)
-    figure("pm_dm_deg", margin)
-    figure("fc_dm_mhz", crossing / 1e6)
     figure("loop_gain_dm_db", 20 * np.log10(abs(gain[0])))
     figure("loop_gain_dm_swing_db", swing_gain(folder))
-    check_common_mode(folder)
     frequency, gain = common_mode(folder)
-    margin, crossing = phase_margin(frequency, gain, inverted_start=True)
-    figure("pm_cm_deg", margin)
-    figure("fc_cm_mhz", crossing / 1e6)
     figure("loop_gain_cm_db", 20 * np.log10(abs(gain[0])))
     figure("phase_dc_cm_deg", float(np.degrees(np.angle(gain[0]))))
 

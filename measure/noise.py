@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run, run_dir
+from measure.waves import WaveError, figure, mode_gain, read, run, run_dir
 
 CHOP = 10e6
 
@@ -16,6 +16,7 @@ def at_frequency(frequency, density, target):
 
 
 def main():
+    mode_gain()
     data = read(run_dir() / "noise.txt", ["frequency", "inoise_spectrum"])
     figure("vn_nv", at_frequency(data["frequency"], data["inoise_spectrum"], CHOP) * 1e9)
     figure("vn_1mhz_nv", at_frequency(data["frequency"], data["inoise_spectrum"], 1e6) * 1e9)

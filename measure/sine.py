@@ -7,14 +7,13 @@ all-pole response, 1/|H|^2 = c0 + c1 f^2 + c2 f^4 + c3 f^6, whose -3 dB point is
 
 import numpy as np
 
-from measure.waves import WaveError, figure, read, run, run_dir
+from measure.waves import WaveError, figure, mode_gain, read, run, run_dir
 
 TONES = (0.25e6, 0.5e6, 1.0e6, 1.5e6, 2.0e6, 3.0e6)
 WINDOW_START = 1.0e-6
 WINDOW = 4.0e-6
 ORDER = 3
 FIT_TOLERANCE = 0.02
-GAIN = 20.0
 
 
 def phasors(time, value, tones, start, length, points=8000):
@@ -93,6 +92,7 @@ def measure(time, output, shunt, tones=TONES, start=WINDOW_START, length=WINDOW)
 
 def main():
     data = read(run_dir() / "sine.txt", ["time", "v(outp)", "v(outn)", "v(sp)", "v(sn)"])
+    nominal = mode_gain()
     output = data["v(outp)"] - data["v(outn)"]
     shunt = data["v(sp)"] - data["v(sn)"]
     bw, dc, gains = measure(data["time"], output, shunt)
@@ -100,7 +100,7 @@ def main():
     figure("gain_dc_vv", dc)
     one = TONES.index(1.0e6)
     figure("gain_1mhz_vv", abs(gains[one]))
-    figure("gain_1mhz_db", 20 * np.log10(abs(gains[one]) / GAIN))
+    figure("gain_1mhz_db", 20 * np.log10(abs(gains[one]) / nominal))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.waves import WaveError, figure, period_mean, read, run, run_dir
+from measure.waves import WaveError, figure, mode_gain, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
 STEP_AT = 1.5e-6
@@ -34,6 +34,7 @@ def settling_time(time, value, step_at, initial, final, band=BAND, settled_by=FI
 
 
 def main():
+    mode_gain()
     data = read(run_dir() / "step.txt", ["time", "v(outp)", "v(outn)"])
     time = data["time"]
     output = data["v(outp)"] - data["v(outn)"]

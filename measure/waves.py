@@ -88,6 +88,39 @@ def falling_crossing(frequency, magnitude_db, level_db):
     return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
 
 
+GAINS = {0: 20.0, 1: 50.0}
+
+
+def g50_level():
+    """The g50 level that signoff gives the run, 0 when it gives none."""
+    text = os.environ.get("SIGNOFF_G50", "0")
+    try:
+        level = float(text)
+    except ValueError:
+        raise WaveError(f"SIGNOFF_G50 is not a number: {text!r}") from None
+    if level not in GAINS:
+        raise WaveError(f"SIGNOFF_G50 is {level:g}, not 0 or 1")
+    return int(level)
+
+
+def mode_gain(folder=None):
+    """The gain a deck ran at, from its gain.txt, checked against the corner's g50."""
+    expected = GAINS[g50_level()]
+    path = Path(folder or run_dir()) / "gain.txt"
+    if not path.is_file():
+        raise WaveError(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 2 or fields[0] != "gain":
+        raise WaveError(f"{path}: expected 'gain N', read {' '.join(fields)!r}")
+    try:
+        gain = float(fields[1])
+    except ValueError:
+        raise WaveError(f"{path}: not a number: {fields[1]!r}") from None
+    if gain != expected:
+        raise WaveError(f"{path}: the deck ran at {gain:g} V/V, the corner asks for {expected:g} V/V")
+    return gain
+
+
 def figure(name, value):
     if not math.isfinite(value):
         raise WaveError(f"{name} is not finite")

@@ -54,26 +54,43 @@ def network(folder, cell_text, r_line, c_pin, temp, frequency, admittance):
     folder = Path(folder)
     y_spot = np.interp(SPOT, frequency, admittance.real) + 1j * np.interp(SPOT, frequency, admittance.imag)
     c_ota = bounded("the ota's input capacitance", y_spot.imag / (2 * math.pi * SPOT), 1e-15, 10e-12)
-    op = Path(folder) / "passives_op.txt"
-    ac = Path(folder) / "passives_ac.txt"
+    op = folder / "passives_op.txt"
+    low = folder / "passives_low.txt"
+    ac = folder / "passives_ac.txt"
+    reverse = folder / "passives_reverse.txt"
     c_it = value(ac, "c_it")
-    c_f = bounded("Cf", value(ac, "c_f"), 1e-16, 1e-12)
-    # each array's end at the summing node: its own admittance there less the transfer part
+    # the input array's end at the summing node: its own admittance there less the transfer part
     c_in_end = bounded("the input array's end", value(ac, "c_in_sum") + c_it, 0, 1e-12)
-    c_f_end = bounded("the feedback string's end", value(ac, "c_f_sum") - c_f, 0, 1e-12)
+    c_f_end = bounded("the feedback string's end", value(reverse, "c_f_end"), 0, 1e-12)
+    # at 20 V/V the on switch's transcapacitances give Co of a few hundred fF of either sign,
+    # harmless beside its conductance, so Co is held only below the outer section's conductance
+    r_o = bounded("Ro", value(low, "r_o"), 1, 1e7)
+    c_o_limit = 1 / (2 * math.pi * SPOT * r_o)
     return Network(
         r_line=r_line,
         r_in=bounded("Rin", value(op, "r_in"), 1e3, 1e6),
         c_it=bounded("Cit", c_it, -1e-12, 1e-12),
-        r_f=bounded("Rf", value(op, "r_f"), 1e4, 1e7),
-        c_f=c_f,
+        r_f=bounded("Rf", value(low, "r_f"), 1e4, 1e7),
+        c_f=bounded("Cf", value(ac, "c_f"), 1e-16, 1e-12),
         c_s=c_ota + wire(cell_text, "cw_sump") + c_in_end + c_f_end,
         r_1=bounded("R1", value(op, "r_1"), 10, 1e6),
         c_1=bounded("C1", value(ac, "c_1"), 1e-14, 1e-10),
         r_2=bounded("R2", value(op, "r_2"), 10, 1e6),
         c_l=c_pin + wire(cell_text, "cw_outp"),
         temp=temp,
+        r_o=r_o,
+        c_o=bounded("Co", value(reverse, "c_o"), -c_o_limit, c_o_limit),
+        c_t=bounded("Ct", value(reverse, "c_t") + wire(cell_text, "cw_tapp"), 0, 1e-12),
     )
+
+
+def check_gain(net, gain, tolerance=0.02):
+    """The feedback network's resistive gain against the mode's, which catches a passives run in
+    the other mode."""
+    ratio = net.r_feedback / net.z_in
+    if abs(ratio / gain - 1) > tolerance:
+        raise ModelError(f"the feedback network gives {ratio:.4g} V/V at DC, and the gain mode is {gain:g} V/V")
+    return ratio
 
 
 def macro(folder, cell_text, r_line, c_pin, temp):

@@ -2,8 +2,11 @@
 
     A(s)  = A0 / ((1 + s/w1) (1 + s/w2)),   w1 = GBW / A0       ota, open loop, with its loads
     yin   = 1 / (Rline + 1 / (1/Rin - s Cit))                    shunt to summing node, transfer
-    yf    = 1/Rf + s Cf                                          ota output to summing node, transfer
-    Y(s)  = yin + yf + s Cs + Gsw                                at a summing node
+    y1    = 1/Rf + s Cf                                          feedback string, summing node to tap
+    y2    = 1/Ro + s Co                                          outer string and gain switch, tap to ota output
+    yf    = y1 y2 / (y1 + y2 + s Ct)                             ota output to summing node, transfer
+    ya    = y1 (y2 + s Ct) / (y1 + y2 + s Ct)                    summing node into the string, ota output held
+    Y(s)  = yin + ya + s Cs + Gsw                                at a summing node
     beta  = yf / Y                                               feedback factor
     T(s)  = A beta                                               loop gain
     G(s)  = (yin/yf) T / (1 + T)                                 closed loop, shunt to ota output
@@ -11,9 +14,14 @@
     out   = G F
 
 The resistor arrays are distributed RC lines, so their transfer capacitance differs from what
-each end carries to ground: Cf is the feedback string's and cf's transfer capacitance, Cit the
-input array's, which subtracts from its conductance, and Cs holds the ota's input, the wire and both arrays'
-ends at the summing node, each from a block run.
+each end carries to ground: Cf is the inner string's and cf's transfer capacitance, Co the outer
+string's, co's and the open switch's, Cit the input array's, which subtracts from its
+conductance, Ct holds both strings' ends, the switch and the wire at the tap, and Cs holds the
+ota's input, the wire and both arrays' ends at the summing node, each from a block run. At
+20 V/V the gain switch is on, so Ro is its on-resistance across the outer 603 kohm and yf and ya
+are y1 to within Ro/Rf. At 50 V/V Ct puts a pole in yf near the loop's crossover, and a single
+transfer capacitance read at 1 MHz comes out negative, so the tap is kept as a node. A network
+with Ro = 0 has no tap, and yf = ya = y1.
 
 Held, Gsw = 0. Running, the input chopper's switched gate charge acts as a conductance Gsw
 from each summing node to the midpoint, which raises the noise gain 1/beta(0) to NGrun and
@@ -21,7 +29,7 @@ leaves the signal gain yin/yf alone. NGrun is measured by a running block run (t
 effect running against held, times the held noise gain), not computed from 1/(4 f Cgg), which
 gives about half the real excess (DR24), so
 
-    Gsw = NGrun / Rf - 1/Zin - 1/Rf,   Zin = Rline + Rin
+    Gsw = NGrun / (Rf + Ro) - 1/Zin - 1/(Rf + Ro),   Zin = Rline + Rin
 
 A chopped offset Vos of the first stage is a square wave of +-Vos in series with the ota's
 input; it reaches the pins through N(s) F(s), N = A / (1 + T), at the clock's odd harmonics:
@@ -31,10 +39,13 @@ input; it reaches the pins through N(s) F(s), N = A / (1 + T), at the clock's od
 Noise, held, referred to the shunt (both halves, densities squared), an estimate from the
 ota's .noise block run and the resistors' thermal noise:
 
-    vn^2 = 2 4kT Zin + 2 4kT / (Rf |yin|^2) + eota^2 |Y / yin|^2
+    vn^2 = 2 4kT Zin + 2 4kT gf / |yin|^2 + eota^2 |Y / yin|^2
            + 2 4kT R1 / |G|^2 + 2 4kT R2 |F2|^2 / |G F|^2,   F2 = 1 / (1 + s R2 CL + s CL Z1)
+    gf   = (|y2 + s Ct|^2 / Rf + |y1|^2 / Ro) / |y1 + y2 + s Ct|^2
 
-where Z1 = R1 / (1 + s R1 C1) is the filter's middle node seen back toward the ota.
+where gf is the strings' noise current at the summing node with the ota output held, over 4kT
+(1/(Rf + Ro) at low frequency), and Z1 = R1 / (1 + s R1 C1) is the filter's middle node seen
+back toward the ota.
 """
 
 import math
@@ -45,7 +56,6 @@ import numpy as np
 from model.offset import ModelError
 
 BOLTZMANN = 1.380649e-23
-IDEAL_GAIN = 20.0
 
 
 @dataclass(frozen=True)
@@ -64,28 +74,62 @@ class Network:
     r_line: float   # ohm, each shunt line
     r_in: float     # ohm, input array
     c_it: float     # F, input array's transfer capacitance
-    r_f: float      # ohm, feedback string
-    c_f: float      # F, feedback string's and cf's transfer capacitance
+    r_f: float      # ohm, feedback string, summing node to tap
+    c_f: float      # F, that string's and cf's transfer capacitance
     c_s: float      # F, summing node to ground: ota input, wire and the arrays' ends
     r_1: float      # ohm, filter first section
     c_1: float      # F, filter middle node
     r_2: float      # ohm, filter second section
     c_l: float      # F, pin load and wire
     temp: float     # C
+    r_o: float = 0.0    # ohm, outer string with the gain switch across it, tap to ota output; 0: no tap
+    c_o: float = 0.0    # F, its transfer capacitance
+    c_t: float = 0.0    # F, tap to ground
 
     @property
     def z_in(self):
         return self.r_line + self.r_in
 
+    @property
+    def r_feedback(self):
+        return self.r_f + self.r_o
+
     def y_in(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
         return 1 / (self.r_line + 1 / (1 / self.r_in - s * self.c_it))
 
-    def y_f(self, f):
+    def y_1(self, f):
         return 1 / self.r_f + 2j * np.pi * np.asarray(f, dtype=float) * self.c_f
 
+    def sections(self, f):
+        """y1, y2 and the tap's admittance s Ct."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.y_1(f), 1 / self.r_o + s * self.c_o, s * self.c_t
+
+    def y_f(self, f):
+        """Transfer admittance of the feedback network, ota output to summing node."""
+        if not self.r_o:
+            return self.y_1(f)
+        y1, y2, y_t = self.sections(f)
+        return y1 * y2 / (y1 + y2 + y_t)
+
+    def y_a(self, f):
+        """The feedback network seen from the summing node with the ota output held, less its end."""
+        if not self.r_o:
+            return self.y_1(f)
+        y1, y2, y_t = self.sections(f)
+        return y1 * (y2 + y_t) / (y1 + y2 + y_t)
+
+    def noise_conductance(self, f):
+        """The strings' thermal noise current at the summing node, ota output held, over 4kT."""
+        if not self.r_o:
+            return 1 / self.r_f
+        y1, y2, y_t = self.sections(f)
+        total = abs(y1 + y2 + y_t) ** 2
+        return float((abs(y2 + y_t) ** 2 / self.r_f + abs(y1) ** 2 / self.r_o) / total)
+
     def noise_gain_held(self):
-        return 1 + self.r_f / self.z_in
+        return 1 + self.r_feedback / self.z_in
 
     def filter(self, f):
         s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -104,7 +148,7 @@ class Macro:
         if not self.noise_gain_running:
             return 0.0
         net = self.network
-        g_sw = self.noise_gain_running / net.r_f - 1 / net.z_in - 1 / net.r_f
+        g_sw = self.noise_gain_running / net.r_feedback - 1 / net.z_in - 1 / net.r_feedback
         if g_sw < 0:
             raise ModelError(f"running noise gain {self.noise_gain_running:.3g} is below the held "
                              f"{net.noise_gain_held():.3g}")
@@ -116,7 +160,7 @@ class Macro:
     def node(self, f):
         net = self.network
         s = 2j * np.pi * np.asarray(f, dtype=float)
-        return net.y_in(f) + net.y_f(f) + s * net.c_s + self.conductance()
+        return net.y_in(f) + net.y_a(f) + s * net.c_s + self.conductance()
 
     def beta(self, f):
         return self.network.y_f(f) / self.node(f)
@@ -133,8 +177,8 @@ class Macro:
         """Shunt to pins, after the filter."""
         return self.closed(f) * self.network.filter(f)
 
-    def gain_error_pct(self):
-        return 100 * abs(abs(self.response(1e-3)) / IDEAL_GAIN - 1)
+    def gain_error_pct(self, nominal):
+        return 100 * abs(abs(self.response(1e-3)) / nominal - 1)
 
     def bandwidth(self, low=1e3, high=1e9, points=4001):
         """-3 dB frequency of the response after the filter, against its DC gain."""
@@ -165,7 +209,7 @@ class Macro:
         f2 = 1 / (1 + s * net.r_2 * net.c_l + s * net.c_l * z1)
         g = abs(self.closed(f))
         out = abs(self.response(f))
-        squared = (2 * four_kt * net.z_in + 2 * four_kt / (net.r_f * abs(net.y_in(f)) ** 2)
+        squared = (2 * four_kt * net.z_in + 2 * four_kt * net.noise_conductance(f) / abs(net.y_in(f)) ** 2
                    + ota_density ** 2 * abs(self.node(f) / net.y_in(f)) ** 2
                    + 2 * four_kt * net.r_1 / g ** 2 + 2 * four_kt * net.r_2 * abs(f2) ** 2 / out ** 2)
         return math.sqrt(squared)

@@ -24,7 +24,8 @@ OPPOSITE = (("vdd_high_cm_low", ["--at", "vdd=1.89", "--at", "vcm=0.8"]),
 
 INTRO = """Each block's shortest bench once at the crossings of the specification's ranges that no
 locked corner covers, the ac, running-sine and trim benches with the passives against the
-transistors, and the trimmed offset at the opposite pairings of supply and common mode at
+transistors (the sine and loop benches in both gain modes, and the trim bench with its 50 V/V
+final run), and the trimmed offset at the opposite pairings of supply and common mode at
 the typical process and temperature. The ota is simulated from its extracted netlist, as its
 layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each
 section gives the command and what it printed, with its exit status. The crossing corners are
@@ -57,6 +58,9 @@ def runs(config_path):
             items.append((f"{bench} bench at {corner}",
                           ["signoff", "sim", str(config_path), bench, "--corner", corner,
                            "--out", f"build/crossings/{bench}_{corner}"]))
+            items.append((f"{bench} bench at {corner}, 50 V/V",
+                          ["signoff", "sim", str(config_path), bench, "--corner", corner, "--at", "g50=1",
+                           "--out", f"build/crossings/{bench}_{corner}_g50"]))
         items.append((f"trim bench at {corner}, 8 samples",
                       ["signoff", "sim", str(config_path), "trim", "--corner", corner, "--samples", "8",
                        "--out", f"build/crossings/trim_{corner}"]))

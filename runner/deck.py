@@ -11,15 +11,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gmid.kit import KitError, run_ngspice
+from measure.waves import GAINS, WaveError, g50_level
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("ota", "bias", "trim_dac", "clkgen")
+LEAVES = ("ota", "bias", "trim_dac", "clkgen", "gain_select")
 
-# nodes that follow the trim codes: the trim sources and pins, and the DACs' select lines; a
-# nodeset taken at one code would hold them at the wrong logic level at another. The DACs'
+# nodes that follow the trim codes and the gain mode: the trim and g50 sources and pins, and the
+# DACs' and the gain switches' select lines; a nodeset taken at one code or mode would hold them
+# at the wrong logic level at another. The DACs'
 # other nodes stay in it, because without them the ripple trim's 63 units on the folding
 # nodes start from zero and Newton iteration fails at fast_hot.
-CODE_NODES = re.compile(r"(t[0-5]|rp[0-5]|r?trim[0-5]|xdut\.xcore\.xdac\.r?selb?[0-5])", re.I)
+CODE_NODES = re.compile(r"(t[0-5]|rp[0-5]|r?trim[0-5]|xdut\.xcore\.xdac\.r?selb?[0-5]|g50s?|xdut\.xcore\.selb?)",
+                        re.I)
 
 
 class BenchError(RuntimeError):
@@ -34,6 +37,22 @@ class Condition:
 
     def label(self):
         return f"{self.vdd:g} V, {self.temp:g} C, common mode {self.vcm:g} V"
+
+
+def gain_mode():
+    """The g50 level that signoff gives the run (0 when it gives none) and its gain."""
+    try:
+        level = g50_level()
+    except WaveError as error:
+        raise BenchError(str(error)) from None
+    return level, GAINS[level]
+
+
+def g50_source(level):
+    """The g50 pin driven to 0 or vdd through 1 kohm, as the benches drive every digital pin."""
+    if level not in GAINS:
+        raise BenchError(f"g50 level {level!r} is not 0 or 1")
+    return f"vg50 g50s 0 {'{vdd}' if level else '0'}\nrg50 g50s g50 1k"
 
 
 def environment():

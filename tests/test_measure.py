@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure import ac, cmrr, function, loop, noise, startup, step
-from measure.waves import WaveError, peak_to_peak, period_mean, read
+from measure import ac, cmrr, function, gain_switch, loop, noise, startup, step
+from measure.waves import WaveError, mode_gain, peak_to_peak, period_mean, read
 
 
 def write(path, header, rows):
@@ -75,13 +75,13 @@ def test_function_gain_and_current():
     data = levels_data(19.8)
     measured = function.gain(function.levels(data))
     assert measured == pytest.approx(19.8, rel=1e-4)
-    assert function.gain_error_pct(measured) == pytest.approx(1.0, rel=1e-3)
+    assert function.gain_error_pct(measured, 20) == pytest.approx(1.0, rel=1e-3)
     assert function.supply_current(data) == pytest.approx(4.2e-4)
 
 
 def test_function_sign_of_gain():
     measured = function.gain(function.levels(levels_data(-20.0)))
-    assert function.gain_error_pct(measured) == pytest.approx(200, rel=1e-3)
+    assert function.gain_error_pct(measured, 20) == pytest.approx(200, rel=1e-3)
 
 
 def test_function_no_step():
@@ -102,7 +102,7 @@ def single_pole(f3):
 def test_bandwidth_single_pole():
     frequency, gain = single_pole(1.5e6)
     assert ac.bandwidth(frequency, gain) == pytest.approx(1.5e6, rel=0.01)
-    assert ac.gain_error_pct(gain) == pytest.approx(0, abs=1e-3)
+    assert ac.gain_error_pct(gain, 20) == pytest.approx(0, abs=1e-3)
 
 
 def test_bandwidth_not_reached():
@@ -322,3 +322,140 @@ def test_dac_drift_dead_dac(tmp_path):
     from measure import dac_drift
     with pytest.raises(WaveError, match="no weight"):
         dac_drift.drift_pct({"cold": 1e-3, "room": 0.0, "hot": 1e-3})
+
+
+# gain mode
+
+@pytest.mark.parametrize("level, text, gain", [(None, "gain 20", 20.0), ("0", "gain 20", 20.0),
+                                               ("1.0", "gain 50", 50.0), ("1", "gain 50\n", 50.0)])
+def test_mode_gain_follows_the_corner(tmp_path, monkeypatch, level, text, gain):
+    if level is None:
+        monkeypatch.delenv("SIGNOFF_G50", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_G50", level)
+    (tmp_path / "gain.txt").write_text(text)
+    assert mode_gain(tmp_path) == gain
+
+
+@pytest.mark.parametrize("level, text", [("1", "gain 20"), ("0", "gain 50"), ("0.5", "gain 20"),
+                                         ("high", "gain 50"), ("0", "gain"), ("0", "gain twenty"),
+                                         ("0", "mode 20")])
+def test_mode_gain_rejects_a_mismatch_or_garble(tmp_path, monkeypatch, level, text):
+    monkeypatch.setenv("SIGNOFF_G50", level)
+    (tmp_path / "gain.txt").write_text(text)
+    with pytest.raises(WaveError):
+        mode_gain(tmp_path)
+
+
+def test_mode_gain_missing_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_G50", raising=False)
+    with pytest.raises(WaveError):
+        mode_gain(tmp_path)
+
+
+def test_gain_error_against_either_gain():
+    gain = np.array([50.5, 50.0])
+    assert ac.gain_error_pct(gain, 50) == pytest.approx(1.0, rel=1e-9)
+    assert ac.gain_error_pct(gain, 20) == pytest.approx(152.5, rel=1e-9)
+    assert function.gain_error_pct(49.5, 50) == pytest.approx(1.0, rel=1e-9)
+
+
+# gain switching
+
+def switching_run(rise_tau=0.2e-6, fall_tau=0.3e-6, shunt=0.012, common=0.9, bump=0.0):
+    time = np.arange(0, 8e-6 + 1e-10, 1e-9)
+    output = np.full_like(time, 20 * shunt)
+    after_rise = (time >= gain_switch.RISE_AT) & (time < gain_switch.FALL_AT)
+    output[after_rise] = 50 * shunt - 30 * shunt * np.exp(-(time[after_rise] - gain_switch.RISE_AT) / rise_tau)
+    after_fall = time >= gain_switch.FALL_AT
+    output[after_fall] = 20 * shunt + 30 * shunt * np.exp(-(time[after_fall] - gain_switch.FALL_AT) / fall_tau)
+    cm = np.full_like(time, common) + bump * np.exp(-((time - 2.2e-6) / 50e-9) ** 2)
+    return time, output, np.full_like(time, shunt), cm
+
+
+def test_gain_switch_settling_each_edge():
+    time, output, shunt, _ = switching_run()
+    result = gain_switch.levels(time, output, shunt)
+    worst, rise, fall = gain_switch.settling(time, output, result)
+    # 1% of an exponential step after ln(100) time constants; the fall's final value, taken 2 us
+    # after its edge, still carries 0.1% of the step
+    assert rise == pytest.approx(0.2e-6 * math.log(100), abs=2e-9)
+    assert fall == pytest.approx(0.3e-6 * math.log(100), rel=0.01)
+    assert worst == fall
+    time, output, shunt, _ = switching_run(rise_tau=0.3e-6, fall_tau=0.2e-6)
+    worst, rise, fall = gain_switch.settling(time, output, gain_switch.levels(time, output, shunt))
+    assert worst == rise
+    time, output, shunt, _ = switching_run(rise_tau=0.1e-6, fall_tau=0.1e-6)
+    assert gain_switch.gain_error_pct(gain_switch.levels(time, output, shunt)) == pytest.approx(0, abs=1e-6)
+
+
+def test_gain_switch_wrong_gain_is_seen():
+    time, output, shunt, _ = switching_run()
+    output = np.where((time >= gain_switch.RISE_AT) & (time < gain_switch.FALL_AT), output * 0.98, output)
+    assert gain_switch.gain_error_pct(gain_switch.levels(time, output, shunt)) == pytest.approx(2, rel=1e-3)
+
+
+def test_gain_switch_common_mode_excursion():
+    time, _, _, common = switching_run(bump=0.05)
+    assert gain_switch.common_mode_excursion(time, common) == pytest.approx(0.05, rel=1e-3)
+    time, _, _, common = switching_run(bump=-0.08)
+    assert gain_switch.common_mode_excursion(time, common) == pytest.approx(0.08, rel=1e-3)
+
+
+def test_gain_switch_never_settles():
+    time, output, shunt, _ = switching_run(rise_tau=2e-6)
+    with pytest.raises(WaveError):
+        gain_switch.settling(time, output, gain_switch.levels(time, output, shunt))
+
+
+def test_gain_switch_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveError):
+        gain_switch.main()
+
+
+# loop margins at the three operating points
+
+def write_point(folder, dm_stem, cm_stem, dm_pole, cm_pole):
+    """Tian readings of a two-pole differential loop and an inverted two-pole common-mode loop."""
+    frequency = np.logspace(0, 9, 271)
+    s = 2j * np.pi * frequency
+    ro, zl = 1e3, 5e3
+    dm = 1e4 / ((1 + s / (2 * np.pi * 200)) * (1 + s / (2 * np.pi * dm_pole))) * (ro + zl) / zl
+    v_x, v_y, i_y = tian_readings(dm, ro, zl)
+    write(folder / f"{dm_stem}_voltage.txt",
+          ["frequency"] + [f"{n}_{p}" for n in ("vxp", "vxn", "vyp", "vyn") for p in ("re", "im")],
+          [[f, x.real / 2, x.imag / 2, -x.real / 2, -x.imag / 2, y.real / 2, y.imag / 2, -y.real / 2,
+            -y.imag / 2] for f, x, y in zip(frequency, v_x, v_y)])
+    write(folder / f"{dm_stem}_current.txt", ["frequency", "ip_re", "ip_im", "in_re", "in_im"],
+          [[f, -i.real, -i.imag, -i.real, -i.imag] for f, i in zip(frequency, i_y)])
+    cm = -3e2 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * cm_pole))) * (ro + zl) / zl
+    v_x, v_y, i_y = tian_readings(cm, ro, zl)
+    write(folder / f"{cm_stem}_voltage.txt", ["frequency", "vx_re", "vx_im", "vy_re", "vy_im"],
+          [[f, x.real, x.imag, y.real, y.imag] for f, x, y in zip(frequency, v_x, v_y)])
+    write(folder / f"{cm_stem}_current.txt", ["frequency", "i_re", "i_im"],
+          [[f, -i.real, -i.imag] for f, i in zip(frequency, i_y)])
+
+
+@pytest.mark.parametrize("poles, dm_point, cm_point", [
+    ({"rest": (4e6, 8e6), "high": (2e6, 20e6), "low": (8e6, 20e6)}, "high", "rest"),
+    ({"rest": (8e6, 20e6), "high": (4e6, 20e6), "low": (2e6, 8e6)}, "low", "low"),
+])
+def test_margins_take_the_least_point(tmp_path, poles, dm_point, cm_point):
+    for point, (dm_stem, cm_stem) in loop.POINTS.items():
+        write_point(tmp_path, dm_stem, cm_stem, *poles[point])
+    found = loop.margins(tmp_path)
+    point, (margin, _) = loop.least(found, 0)
+    assert point == dm_point
+    assert margin == pytest.approx(two_pole_margin(200, poles[dm_point][0], 1e4), abs=0.5)
+    # a plain two-pole loop inverted reads its margin less 180, as in test_phase_margin_start_must_match
+    point, (margin, _) = loop.least(found, 1)
+    assert point == cm_point
+    assert margin == pytest.approx(two_pole_margin(1e4, poles[cm_point][1], 3e2) - 180, abs=0.5)
+
+
+def test_margins_need_every_point(tmp_path):
+    for point, (dm_stem, cm_stem) in list(loop.POINTS.items())[:2]:
+        write_point(tmp_path, dm_stem, cm_stem, 4e6, 8e6)
+    with pytest.raises(WaveError, match="no such file"):
+        loop.margins(tmp_path)

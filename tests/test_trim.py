@@ -263,3 +263,35 @@ def test_starting_point_spares_the_transient_fallback(tmp_path):
     sample.simulate("code_45", bench.TRIM_CONDITION, bench.code_params(45), "op")
     assert sample.fallbacks == before
     sample.check_draws()
+
+
+@pytest.mark.parametrize("level, expected", [(None, (0, 20.0)), ("0", (0, 20.0)), ("0.0", (0, 20.0)),
+                                             ("1", (1, 50.0)), ("1.0", (1, 50.0))])
+def test_gain_mode_from_the_corner(monkeypatch, level, expected):
+    if level is None:
+        monkeypatch.delenv("SIGNOFF_G50", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_G50", level)
+    assert deck.gain_mode() == expected
+
+
+# an empty variable is a garbled level, not 20 V/V
+@pytest.mark.parametrize("level", ["2", "0.5", "-1", "on", ""])
+def test_gain_mode_rejects_other_levels(monkeypatch, level):
+    monkeypatch.setenv("SIGNOFF_G50", level)
+    with pytest.raises(deck.BenchError):
+        deck.gain_mode()
+
+
+def test_g50_pin_source_and_code_params():
+    assert deck.g50_source(0) == "vg50 g50s 0 0\nrg50 g50s g50 1k"
+    assert deck.g50_source(1) == "vg50 g50s 0 {vdd}\nrg50 g50s g50 1k"
+    with pytest.raises(deck.BenchError):
+        deck.g50_source(2)
+    assert "vg50 g50s 0 {gain_mode*vdd}" in bench.CIRCUIT and " g50 thumbtrim" in bench.CIRCUIT
+    assert bench.code_params(5, 7).endswith(" gain_mode=0")
+    assert bench.code_params(5, 7, mode=1).endswith(" gain_mode=1")
+    # the gain mode's nodes are left out of a nodeset as the code's are
+    for node in ("g50", "g50s", "xdut.xcore.sel", "xdut.xcore.selb"):
+        assert deck.CODE_NODES.fullmatch(node)
+    assert not deck.CODE_NODES.fullmatch("xdut.xcore.xota.o1a")

@@ -17,10 +17,11 @@ import numpy as np
 from measure.waves import WaveError, figure, peak_to_peak, period_mean, read
 from model.offset import (BITS, CODES, MIDDLE, ModelError, OffsetModel, chopped_model, duty_offset,
                           running_scale, search)
-from runner.deck import (RIPPLE_PINS, OFFSET_PINS, BenchError, Condition, code_steps, environment, fallbacks,
-                         nodeset, pin_sources, run_deck, top_cells)
+from runner.deck import (GAINS, RIPPLE_PINS, OFFSET_PINS, BenchError, Condition, code_steps, environment,
+                         fallbacks, gain_mode, nodeset, pin_sources, run_deck, top_cells)
 
-GAIN = 20.0
+# the trim runs at 20 V/V; the final run is repeated at 50 V/V with the codes found there
+GAIN = GAINS[0]
 
 PERIOD = 100e-9
 RUN_TIME = 2.0e-6
@@ -59,7 +60,11 @@ rclk clks clk 200
 * ripple trim pins through 1 kohm
 {RIPPLE_PINS}
 
-xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 thumbtrim
+* gain select through 1 kohm
+vg50 g50s 0 {gain_mode*vdd}
+rg50 g50s g50 1k
+
+xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 """.replace("{TRIM_PINS}", pin_sources(OFFSET_PINS, [f"{{b{bit}*vdd}}" for bit in range(BITS)])).replace(
@@ -103,10 +108,10 @@ def header_at(text, condition):
     return text
 
 
-def code_params(code, ripple_code=MIDDLE, duty=0.5, inject=0.0):
+def code_params(code, ripple_code=MIDDLE, duty=0.5, inject=0.0, mode=0):
     bits = " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(BITS))
     ripple_bits = " ".join(f"r{bit}={(ripple_code >> bit) & 1}" for bit in range(BITS))
-    return f".param {bits} {ripple_bits} high={duty * PERIOD - 1e-9:.6g} inject={inject:.6g}"
+    return f".param {bits} {ripple_bits} high={duty * PERIOD - 1e-9:.6g} inject={inject:.6g} gain_mode={mode:d}"
 
 
 @dataclass(frozen=True)
@@ -242,16 +247,17 @@ class Sample:
     def read_op(self, file):
         return float(read(self.folder / file, ["out_diff"], min_rows=1)["out_diff"][0])
 
-    def running(self, name, condition, code, ripple_code, duty=0.5):
-        """Offset at the shunt and ripple after the filter, over whole chopping periods."""
+    def running(self, name, condition, code, ripple_code, duty=0.5, mode=0):
+        """Offset at the shunt and ripple after the filter, over whole chopping periods, with g50
+        at mode (0 for 20 V/V, 1 for 50 V/V)."""
         self.starting_point(condition)
         control = "\n".join(["option interp", "save v(outp) v(outn)",
                              f"tran 1n {RUN_TIME:g}", f"wrdata {name}.txt v(outp) v(outn)"])
-        self.simulate(name, condition, code_params(code, ripple_code, duty, self.inject), control)
+        self.simulate(name, condition, code_params(code, ripple_code, duty, self.inject, mode), control)
         self.transients += 1
         data = read(self.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
         output = data["v(outp)"] - data["v(outn)"]
-        offset = period_mean(data["time"], output, WINDOW_START, PERIOD, COUNT) / GAIN
+        offset = period_mean(data["time"], output, WINDOW_START, PERIOD, COUNT) / GAINS[mode]
         ripple = peak_to_peak(data["time"], output, WINDOW_START, WINDOW_START + COUNT * PERIOD)
         return offset, ripple
 
@@ -296,6 +302,9 @@ def main(argv=None):
                              "derived from the final run")
     args = parser.parse_args(argv)
     header, netlist, folder, corner = environment()
+    if gain_mode()[0]:
+        raise BenchError("the trim bench runs at 20 V/V and repeats its final run at 50 V/V itself, so "
+                         "it takes no g50 from the corner")
     mismatch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header.read_text(), re.M | re.I)
     sample = Sample(header, netlist, folder, args.inject_uv * 1e-6)
 
@@ -380,6 +389,14 @@ def main(argv=None):
         print(f"trim: duty {100 * duty:.1f}%, offset {duty_offsets[label] * 1e6:.1f} uV, model "
               f"{predicted * 1e6:.1f} uV from the final run and the chopped offset held at the corner")
 
+    # 50 V/V with the codes found at 20 V/V: one final run, and the duty cases from the model's
+    # duty term with the 20 V/V running scale and the chopped offset held at the corner
+    offset_high, ripple_high = sample.running("final_g50", corner, code, ripple_code, mode=1)
+    duty_high = {label: duty_offset(offset_high, scale, final.chopped, duty) for label, duty in duties.items()}
+    print(f"trim: 50 V/V, offset {offset_high * 1e6:.1f} uV and ripple {ripple_high * 1e3:.2f} mV pp with codes "
+          f"{code} and {ripple_code}; model at duty " +
+          ", ".join(f"{100 * duties[label]:.1f}% {value * 1e6:.1f} uV" for label, value in duty_high.items()))
+
     if mismatch:
         sample.check_draws()
     print(f"trim: {sample.runs} runs, {sample.fallbacks} operating points by the transient fallback, "
@@ -389,6 +406,10 @@ def main(argv=None):
     figure("offset_untrimmed_uv", abs(untrimmed) * 1e6)
     figure("ripple_mvpp", ripple * 1e3)
     figure("offset_duty_uv", max(abs(value) for value in duty_offsets.values()) * 1e6)
+    figure("offset_g50_uv", abs(offset_high) * 1e6)
+    figure("offset_g50_signed_uv", offset_high * 1e6)
+    figure("ripple_g50_mvpp", ripple_high * 1e3)
+    figure("offset_duty_g50_model_uv", max(abs(value) for value in duty_high.values()) * 1e6)
     figure("dac_range_uv", corner_model.range() * 1e6)
     figure("dac_step_uv", abs(corner_model.step()) * 1e6)
     figure("dac_step_trim_uv", abs(model.step()) * 1e6)

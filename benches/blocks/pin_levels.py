@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the pin level deck at the locked corners and prints VIL and VIH of clk and the trim pins,
+"""Runs the pin level deck at the locked corners and prints VIL and VIH of clk, g50 and the trim pins,
 the input voltages at which the first inverter's DC gain is -1."""
 
 import argparse
@@ -19,6 +19,7 @@ DECK = Path(__file__).resolve().parent / "pin_levels.sp"
 PINS = {f"trim{bit}": f"v(xdac.selb{bit})" for bit in range(6)}
 PINS.update({f"rtrim{bit}": f"v(xdac.rselb{bit})" for bit in range(6)})
 PINS["clk"] = "v(xclk.clkb)"
+PINS["g50"] = "v(gselb)"
 COLUMNS = ["v-sweep", "v(pin)"] + list(PINS.values())
 
 # a receiver that swings less than this far into each rail is not a CMOS inverter
@@ -85,7 +86,7 @@ def main(argv=None):
         for pin, (low, high) in pins.items():
             print(f"{corner:<18} {pin:<7} {low:6.3f} {high:6.3f}")
     for group, names in (("trim", [f"trim{bit}" for bit in range(6)]),
-                         ("rtrim", [f"rtrim{bit}" for bit in range(6)]), ("clk", ["clk"])):
+                         ("rtrim", [f"rtrim{bit}" for bit in range(6)]), ("clk", ["clk"]), ("g50", ["g50"])):
         low = min(found[corner][name][0] for corner in found for name in names)
         high = max(found[corner][name][1] for corner in found for name in names)
         print(f"{group}: vil_max_v = {low:.3f}, vih_min_v = {high:.3f} over {', '.join(found)}")
