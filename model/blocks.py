@@ -16,6 +16,8 @@ from model.offset import CODES
 
 # frequency at which the summing node's and the capacitors' admittances are read
 SPOT = 1e6
+# an outer section below this share of the inner string is the on gain switch
+ON_SWITCH = 0.01
 
 
 def table(path, names, min_rows=1):
@@ -62,15 +64,24 @@ def network(folder, cell_text, r_line, c_pin, temp, frequency, admittance):
     # the input array's end at the summing node: its own admittance there less the transfer part
     c_in_end = bounded("the input array's end", value(ac, "c_in_sum") + c_it, 0, 1e-12)
     c_f_end = bounded("the feedback string's end", value(reverse, "c_f_end"), 0, 1e-12)
-    # at 20 V/V the on switch's transcapacitances give Co of a few hundred fF of either sign,
-    # harmless beside its conductance, so Co is held only below the outer section's conductance
-    r_o = bounded("Ro", value(low, "r_o"), 1, 1e7)
-    c_o_limit = 1 / (2 * math.pi * SPOT * r_o)
+    r_f = bounded("Rf", value(low, "r_f"), 1e4, 1e7)
+    r_o = value(low, "r_o")
+    if abs(r_o) < ON_SWITCH * r_f:
+        # 20 V/V: the on switch shorts the outer section and the tap is the ota output. Its few
+        # hundred ohm read from the split of one drop between two resistors with a voltage
+        # coefficient, which at ss and -20 C came out at -58 ohm, so the sum alone is kept, as
+        # one string with no tap
+        r_f, r_o, c_o, c_t = r_f + r_o, 0.0, 0.0, 0.0
+    else:
+        r_o = bounded("Ro", r_o, ON_SWITCH * r_f, 1e7)
+        c_o_limit = 1 / (2 * math.pi * SPOT * r_o)
+        c_o = bounded("Co", value(reverse, "c_o"), -c_o_limit, c_o_limit)
+        c_t = bounded("Ct", value(reverse, "c_t") + wire(cell_text, "cw_tapp"), 0, 1e-12)
     return Network(
         r_line=r_line,
         r_in=bounded("Rin", value(op, "r_in"), 1e3, 1e6),
         c_it=bounded("Cit", c_it, -1e-12, 1e-12),
-        r_f=bounded("Rf", value(low, "r_f"), 1e4, 1e7),
+        r_f=r_f,
         c_f=bounded("Cf", value(ac, "c_f"), 1e-16, 1e-12),
         c_s=c_ota + wire(cell_text, "cw_sump") + c_in_end + c_f_end,
         r_1=bounded("R1", value(op, "r_1"), 10, 1e6),
@@ -79,8 +90,8 @@ def network(folder, cell_text, r_line, c_pin, temp, frequency, admittance):
         c_l=c_pin + wire(cell_text, "cw_outp"),
         temp=temp,
         r_o=r_o,
-        c_o=bounded("Co", value(reverse, "c_o"), -c_o_limit, c_o_limit),
-        c_t=bounded("Ct", value(reverse, "c_t") + wire(cell_text, "cw_tapp"), 0, 1e-12),
+        c_o=c_o,
+        c_t=c_t,
     )
 
 

@@ -18,10 +18,9 @@ each end carries to ground: Cf is the inner string's and cf's transfer capacitan
 string's, co's and the open switch's, Cit the input array's, which subtracts from its
 conductance, Ct holds both strings' ends, the switch and the wire at the tap, and Cs holds the
 ota's input, the wire and both arrays' ends at the summing node, each from a block run. At
-20 V/V the gain switch is on, so Ro is its on-resistance across the outer 603 kohm and yf and ya
-are y1 to within Ro/Rf. At 50 V/V Ct puts a pole in yf near the loop's crossover, and a single
-transfer capacitance read at 1 MHz comes out negative, so the tap is kept as a node. A network
-with Ro = 0 has no tap, and yf = ya = y1.
+20 V/V the gain switch is on and is folded into Rf, with no tap (Ro = 0, and yf = ya = y1). At
+50 V/V Ct puts a pole in yf near the loop's crossover, and a single transfer capacitance read
+at 1 MHz comes out negative, so the tap is kept as a node.
 
 Held, Gsw = 0. Running, the input chopper's switched gate charge acts as a conductance Gsw
 from each summing node to the midpoint, which raises the noise gain 1/beta(0) to NGrun and

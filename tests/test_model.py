@@ -159,9 +159,10 @@ def test_a_resistor_far_from_its_value_fails(tmp_path):
     write_table(tmp_path / "passives_low.txt", ["frequency", "r_f", "r_o"], [(1.0, 1e9, 603e3)])
     with pytest.raises(ModelError, match="Rf"):
         blocks.macro(tmp_path, CELL, 100.0, 3e-12, 27.0)
-    write_table(tmp_path / "passives_low.txt", ["frequency", "r_f", "r_o"], [(1.0, 402e3, 0.0)])
-    with pytest.raises(ModelError, match="Ro"):
-        blocks.macro(tmp_path, CELL, 100.0, 3e-12, 27.0)
+    for r_o in (2e7, -5e3):
+        write_table(tmp_path / "passives_low.txt", ["frequency", "r_f", "r_o"], [(1.0, 402e3, r_o)])
+        with pytest.raises(ModelError, match="Ro"):
+            blocks.macro(tmp_path, CELL, 100.0, 3e-12, 27.0)
 
 
 def test_a_garbled_string_resistance_fails(tmp_path):
@@ -364,11 +365,16 @@ def test_the_passives_deck_reads_a_known_network(tmp_path, monkeypatch, level, r
     runner.simulate("passives", bench.PASSIVES, bench.PASSIVES_CONTROL, ".param out_cm = 0.85")
     f = np.logspace(0, 9, 10)
     net = blocks.network(tmp_path / "model", CELL, 100.0, 3e-12, 27.0, f, 2j * np.pi * f * 300e-15)
-    assert net.r_f == pytest.approx(400e3, rel=1e-6)
-    assert net.r_o == pytest.approx(r_o, rel=1e-6)
     assert net.c_f == pytest.approx(30e-15, rel=1e-6, abs=0)
-    assert net.c_o == pytest.approx(20e-15, rel=1e-6, abs=0)
-    assert net.c_t == pytest.approx(40e-15 + 60e-15 + 10e-15, rel=1e-6, abs=0)
+    if level:
+        assert net.r_f == pytest.approx(400e3, rel=1e-6)
+        assert net.r_o == pytest.approx(r_o, rel=1e-6)
+        assert net.c_o == pytest.approx(20e-15, rel=1e-6, abs=0)
+        assert net.c_t == pytest.approx(40e-15 + 60e-15 + 10e-15, rel=1e-6, abs=0)
+    else:
+        # the on switch is folded into one string with no tap
+        assert net.r_f == pytest.approx(400e3 + r_o, rel=1e-6)
+        assert (net.r_o, net.c_o, net.c_t) == (0, 0, 0)
     # the ota, the wire, the input array's end and the string's end
     assert net.c_s == pytest.approx(300e-15 + 15e-15 + 25e-15 + 20e-15, rel=1e-6, abs=0)
     assert (net.r_in, net.r_1, net.r_2) == pytest.approx((20e3, 6.4e3, 13e3), rel=1e-6)
@@ -445,14 +451,24 @@ def test_transistors_ripple_at_the_clock_leaves_the_tones_products_out(tmp_path)
         bench.transistors_running(tmp_path)
 
 
-@pytest.mark.parametrize("r_o, fails", [(603e3, True), (79.0, False)])
-def test_the_outer_capacitance_is_held_below_its_sections_conductance(tmp_path, r_o, fails):
+def test_the_outer_capacitance_is_held_below_its_sections_conductance(tmp_path):
+    block_runs(tmp_path)
+    write_table(tmp_path / "passives_low.txt", ["frequency", "r_f", "r_o"], [(1.0, 402e3, 603e3)])
+    write_table(tmp_path / "passives_reverse.txt", ["frequency", "c_f_end", "c_o", "c_t"],
+                [(1e6, 32e-15, 300e-15, 113e-15)])
+    with pytest.raises(ModelError, match="Co = 3e-13"):
+        blocks.network(tmp_path, CELL, 100.0, 3e-12, 27.0, *blocks.ota_run(tmp_path)[::2])
+
+
+# the on switch reads a few hundred ohm of either sign from the split of one drop, as at ss and
+# -20 C with the ota extracted (-58 ohm); its capacitances are not read
+@pytest.mark.parametrize("r_o", [79.0, -58.4, 3000.0])
+def test_an_on_switch_is_folded_into_one_string(tmp_path, r_o):
     block_runs(tmp_path)
     write_table(tmp_path / "passives_low.txt", ["frequency", "r_f", "r_o"], [(1.0, 402e3, r_o)])
     write_table(tmp_path / "passives_reverse.txt", ["frequency", "c_f_end", "c_o", "c_t"],
-                [(1e6, 32e-15, 300e-15, 113e-15)])
-    if fails:
-        with pytest.raises(ModelError, match="Co = 3e-13"):
-            blocks.network(tmp_path, CELL, 100.0, 3e-12, 27.0, *blocks.ota_run(tmp_path)[::2])
-    else:
-        assert blocks.network(tmp_path, CELL, 100.0, 3e-12, 27.0, *blocks.ota_run(tmp_path)[::2]).c_o == 300e-15
+                [(1e6, 32e-15, 300e-15, -5e-15)])
+    net = blocks.network(tmp_path, CELL, 100.0, 3e-12, 27.0, *blocks.ota_run(tmp_path)[::2])
+    assert net.r_f == pytest.approx(402e3 + r_o, rel=1e-12)
+    assert (net.r_o, net.c_o, net.c_t) == (0, 0, 0)
+    assert net.y_f(1e6) == net.y_1(1e6)
