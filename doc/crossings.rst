@@ -3,11 +3,12 @@ Crossings
 
 Each block's shortest bench once at the crossings of the specification's ranges that no
 locked corner covers, the ac, running-sine and trim benches with the passives against the
-transistors, and the trimmed offset at the opposite pairings of supply and common mode at
+transistors (the sine and loop benches in both gain modes, and the trim bench with its 50 V/V
+final run), and the trimmed offset at the opposite pairings of supply and common mode at
 the typical process and temperature. The ota is simulated from its extracted netlist, as its
 layout key in signoff/thumbtrim.toml asks, and the other blocks from their schematics. Each
 section gives the command and what it printed, with its exit status. The crossing corners are
-defined in records/crossings.corners.toml. The runs used commit 8813c6b's circuits with the ota extracted.
+defined in records/crossings.corners.toml. The runs used commit 6e8227a's circuits and benches, with the ota extracted.
 
 Written by records/crossings.py from the runs' output.
 
@@ -128,10 +129,13 @@ Made by::
 
 ::
 
-    ac slow_cold: gain_error_pct=0.042085, bw_mhz=1.3921
-    row gain_error, met on the schematic: 0.0420855 % (at most 1.5) at slow_cold
-    row bandwidth, met on the schematic: 1.39207 MHz (at least 1) at slow_cold
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_slow_cold/spec
+    ac slow_cold: gain_error_pct=0.074654, bw_mhz=1.3855
+    ac slow_cold g50=1: gain_error_pct=0.039748, bw_mhz=1.7526
+    row gain_error, met on the schematic: 0.074654 % (at most 1.5) at slow_cold
+    row bandwidth, met on the schematic: 1.38552 MHz (at least 1) at slow_cold
+    row gain_error_g50, met on the schematic: 0.0397479 % (at most 1.5) at slow_cold g50=1
+    row bandwidth_g50, met on the schematic: 1.75263 MHz (at least 1) at slow_cold g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/ac_slow_cold/spec
     exit status 0
 
 clkgen at fast_hot_low_supply
@@ -251,10 +255,13 @@ Made by::
 
 ::
 
-    ac fast_hot_low_supply: gain_error_pct=0.059067, bw_mhz=2.0112
-    row gain_error, met on the schematic: 0.0590674 % (at most 1.5) at fast_hot_low_supply
-    row bandwidth, met on the schematic: 2.01125 MHz (at least 1) at fast_hot_low_supply
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_fast_hot_low_supply/spec
+    ac fast_hot_low_supply: gain_error_pct=0.045232, bw_mhz=2.0074
+    ac fast_hot_low_supply g50=1: gain_error_pct=0.074752, bw_mhz=2.5412
+    row gain_error, met on the schematic: 0.045232 % (at most 1.5) at fast_hot_low_supply
+    row bandwidth, met on the schematic: 2.00744 MHz (at least 1) at fast_hot_low_supply
+    row gain_error_g50, met on the schematic: 0.074752 % (at most 1.5) at fast_hot_low_supply g50=1
+    row bandwidth_g50, met on the schematic: 2.54122 MHz (at least 1) at fast_hot_low_supply g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/ac_fast_hot_low_supply/spec
     exit status 0
 
 clkgen at fast_hot_slow_passives
@@ -374,10 +381,13 @@ Made by::
 
 ::
 
-    ac fast_hot_slow_passives: gain_error_pct=0.078369, bw_mhz=1.3351
-    row gain_error, met on the schematic: 0.0783686 % (at most 1.5) at fast_hot_slow_passives
-    row bandwidth, met on the schematic: 1.33506 MHz (at least 1) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_fast_hot_slow_passives/spec
+    ac fast_hot_slow_passives: gain_error_pct=0.097344, bw_mhz=1.3301
+    ac fast_hot_slow_passives g50=1: gain_error_pct=0.076954, bw_mhz=1.708
+    row gain_error, met on the schematic: 0.0973437 % (at most 1.5) at fast_hot_slow_passives
+    row bandwidth, met on the schematic: 1.33011 MHz (at least 1) at fast_hot_slow_passives
+    row gain_error_g50, met on the schematic: 0.0769538 % (at most 1.5) at fast_hot_slow_passives g50=1
+    row bandwidth_g50, met on the schematic: 1.70799 MHz (at least 1) at fast_hot_slow_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/ac_fast_hot_slow_passives/spec
     exit status 0
 
 clkgen at slow_cold_fast_passives
@@ -497,10 +507,13 @@ Made by::
 
 ::
 
-    ac slow_cold_fast_passives: gain_error_pct=0.10625, bw_mhz=2.1369
-    row gain_error, met on the schematic: 0.106245 % (at most 1.5) at slow_cold_fast_passives
-    row bandwidth, met on the schematic: 2.13687 MHz (at least 1) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/ac_slow_cold_fast_passives/spec
+    ac slow_cold_fast_passives: gain_error_pct=0.096518, bw_mhz=2.1317
+    ac slow_cold_fast_passives g50=1: gain_error_pct=0.10979, bw_mhz=2.6823
+    row gain_error, met on the schematic: 0.0965184 % (at most 1.5) at slow_cold_fast_passives
+    row bandwidth, met on the schematic: 2.13165 MHz (at least 1) at slow_cold_fast_passives
+    row gain_error_g50, met on the schematic: 0.10979 % (at most 1.5) at slow_cold_fast_passives g50=1
+    row bandwidth_g50, met on the schematic: 2.68228 MHz (at least 1) at slow_cold_fast_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/ac_slow_cold_fast_passives/spec
     exit status 0
 
 sine bench at fast_hot_slow_passives
@@ -512,9 +525,26 @@ Made by::
 
 ::
 
-    sine fast_hot_slow_passives: bw_mhz=1.1172, gain_dc_vv=20.013, gain_1mhz_vv=15.057, gain_1mhz_db=-2.4656
-    row running_bandwidth, met on the schematic: 1.11723 MHz (at least 1) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/sine_fast_hot_slow_passives/spec
+    sine fast_hot_slow_passives: bw_mhz=1.1097, gain_dc_vv=20.014, gain_1mhz_vv=15.006, gain_1mhz_db=-2.4954
+    sine fast_hot_slow_passives g50=1: bw_mhz=1.2732, gain_dc_vv=49.984, gain_1mhz_vv=40.84, gain_1mhz_db=-1.7576
+    row running_bandwidth, met on the schematic: 1.10971 MHz (at least 1) at fast_hot_slow_passives
+    row running_bandwidth_g50, met on the schematic: 1.27315 MHz (at least 1) at fast_hot_slow_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/sine_fast_hot_slow_passives/spec
+    exit status 0
+
+sine bench at fast_hot_slow_passives, 50 V/V
+--------------------------------------------
+
+Made by::
+
+    signoff sim build/crossings/crossings.toml sine --corner fast_hot_slow_passives --at g50=1 --out build/crossings/sine_fast_hot_slow_passives_g50
+
+::
+
+    sine fast_hot_slow_passives g50=1.0: bw_mhz=1.2732, gain_dc_vv=49.984, gain_1mhz_vv=40.84, gain_1mhz_db=-1.7576
+    row running_bandwidth, met on the schematic: 1.27315 MHz (at least 1) at fast_hot_slow_passives g50=1.0
+    row running_bandwidth_g50, met on the schematic: 1.27315 MHz (at least 1) at fast_hot_slow_passives g50=1.0
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/sine_fast_hot_slow_passives_g50/spec
     exit status 0
 
 loop bench at fast_hot_slow_passives
@@ -526,11 +556,34 @@ Made by::
 
 ::
 
-    loop fast_hot_slow_passives: pm_dm_deg=88.463, fc_dm_mhz=2.4145, loop_gain_dm_db=88.97, loop_gain_dm_swing_db=86.715, pm_cm_deg=65.862, fc_cm_mhz=4.6382, loop_gain_cm_db=49.088, phase_dc_cm_deg=-180
-    row phase_margin, met on the schematic: 88.4635 deg (at least 55) at fast_hot_slow_passives
-    row cmfb_phase_margin, met on the schematic: 65.8623 deg (at least 55) at fast_hot_slow_passives
-    row loop_gain_swing, met on the schematic: 86.7147 dB (at least 80) at fast_hot_slow_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/loop_fast_hot_slow_passives/spec
+    loop fast_hot_slow_passives: pm_dm_deg=88.313, fc_dm_mhz=2.386, pm_dm_rest_deg=88.313, pm_cm_deg=72.79, fc_cm_mhz=3.2807, pm_cm_rest_deg=73.656, loop_gain_dm_db=90.969, loop_gain_dm_swing_db=88.272, loop_gain_cm_db=49.096, phase_dc_cm_deg=-180
+    loop fast_hot_slow_passives g50=1: pm_dm_deg=69.603, fc_dm_mhz=1.6769, pm_dm_rest_deg=69.603, pm_cm_deg=73.232, fc_cm_mhz=3.2811, pm_cm_rest_deg=74.135, loop_gain_dm_db=84.172, loop_gain_dm_swing_db=81.245, loop_gain_cm_db=56.916, phase_dc_cm_deg=-179.99
+    row phase_margin, met on the schematic: 88.3131 deg (at least 55) at fast_hot_slow_passives
+    row cmfb_phase_margin, met on the schematic: 72.7896 deg (at least 55) at fast_hot_slow_passives
+    row loop_gain_swing, met on the schematic: 88.2725 dB (at least 80) at fast_hot_slow_passives
+    row phase_margin_g50, met on the schematic: 69.6029 deg (at least 55) at fast_hot_slow_passives g50=1
+    row cmfb_phase_margin_g50, met on the schematic: 73.2322 deg (at least 55) at fast_hot_slow_passives g50=1
+    row loop_gain_swing_g50, met on the schematic: 81.2452 dB (at least 80) at fast_hot_slow_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/loop_fast_hot_slow_passives/spec
+    exit status 0
+
+loop bench at fast_hot_slow_passives, 50 V/V
+--------------------------------------------
+
+Made by::
+
+    signoff sim build/crossings/crossings.toml loop --corner fast_hot_slow_passives --at g50=1 --out build/crossings/loop_fast_hot_slow_passives_g50
+
+::
+
+    loop fast_hot_slow_passives g50=1.0: pm_dm_deg=69.603, fc_dm_mhz=1.6769, pm_dm_rest_deg=69.603, pm_cm_deg=73.232, fc_cm_mhz=3.2811, pm_cm_rest_deg=74.135, loop_gain_dm_db=84.172, loop_gain_dm_swing_db=81.245, loop_gain_cm_db=56.916, phase_dc_cm_deg=-179.99
+    row phase_margin, met on the schematic: 69.6029 deg (at least 55) at fast_hot_slow_passives g50=1.0
+    row cmfb_phase_margin, met on the schematic: 73.2322 deg (at least 55) at fast_hot_slow_passives g50=1.0
+    row loop_gain_swing, met on the schematic: 81.2452 dB (at least 80) at fast_hot_slow_passives g50=1.0
+    row phase_margin_g50, met on the schematic: 69.6029 deg (at least 55) at fast_hot_slow_passives g50=1.0
+    row cmfb_phase_margin_g50, met on the schematic: 73.2322 deg (at least 55) at fast_hot_slow_passives g50=1.0
+    row loop_gain_swing_g50, met on the schematic: 81.2452 dB (at least 80) at fast_hot_slow_passives g50=1.0
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/loop_fast_hot_slow_passives_g50/spec
     exit status 0
 
 trim bench at fast_hot_slow_passives, 8 samples
@@ -542,17 +595,20 @@ Made by::
 
 ::
 
-    trim fast_hot_slow_passives mismatch: offset_uv=11.155..43.624(sigma 10.7), offset_untrimmed_uv=38.885..386.19(sigma 121), ripple_mvpp=0.061056..0.21404(sigma 0.0521), offset_duty_uv=8.4977..43.864(sigma 11), dac_range_uv=1613.5..1800.3(sigma 61.1), dac_step_uv=51.223..57.153(sigma 1.94), dac_step_trim_uv=52.806..60.495(sigma 2.46), model_residual_uv=-24.14..25.545(sigma 19.4), offset_signed_uv=-43.624..33.839(sigma 28.2), untrimmed_trim_uv=-389.84..265.38(sigma 207), drift_uv=-46.214..18.869(sigma 20.7), scale=1.3267..1.3316(sigma 0.00147), code=27..38(sigma 3.52), dnl_worst_steps=0.10772..0.41847(sigma 0.12), code_margin=25..31(sigma 2.23), ripple_code=15..47(sigma 9.51), ripple_code_margin=15..29(sigma 5.73), chopped_untrimmed_uv=508..4101.4(sigma 1.33e+03), chopped_untrimmed_signed_uv=-3378.2..4101.4(sigma 2.24e+03), chopped_model_uv=-107.51..93.01(sigma 79.2), chopped_trim_uv=-132.78..103.66(sigma 84.7), chopped_drift_uv=-193.79..261.25(sigma 130), chopped_drift_pct=0.69703..6.1701(sigma 1.78), ripple_code_model=16..46(sigma 9.03), chopped_residual_uv=17.342..172.1(sigma 55.9), chopped_residual_signed_uv=-172.1..137.19(sigma 107), ripple_dac_range_uv=6563.2..7891.6(sigma 400), ripple_dac_step_uv=208.36..250.53(sigma 12.7), transients=5
-    row offset, met on the schematic: 43.6242 uV (at most 150) at fast_hot_slow_passives sample 3; 8 values from 11.155 to 43.624
-    row offset_untrimmed, measured on the schematic: 61.0447 uV (no limit) at fast_hot_slow_passives sample 1; 8 values from 38.885 to 386.19
-    row ripple, met on the schematic: 0.21404 mV (at most 10) at fast_hot_slow_passives sample 1; 8 values from 0.061056 to 0.21404
-    row offset_duty, met on the schematic: 43.8638 uV (at most 150) at fast_hot_slow_passives sample 3; 8 values from 8.4977 to 43.864
-    row dac_range, met on the schematic: 1613.52 uV (at least 1000) at fast_hot_slow_passives sample 7; 8 values from 1613.5 to 1800.3
-    row trim_code_margin, met on the schematic: 25 codes (at least 1) at fast_hot_slow_passives sample 4; 8 values from 25 to 31
-    row ripple_code_margin, met on the schematic: 15 codes (at least 1) at fast_hot_slow_passives sample 8; 8 values from 15 to 29
-    row ripple_dac_range, met on the schematic: 6563.24 uV (at least 6000) at fast_hot_slow_passives sample 7; 8 values from 6563.2 to 7891.6
-    row ripple_dac_step, missed on the schematic: 250.527 uV (at most 200) at fast_hot_slow_passives sample 8; 8 values from 208.36 to 250.53, 8 outside
-    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_fast_hot_slow_passives/spec
+    trim fast_hot_slow_passives mismatch: offset_uv=0.63763..77.174(sigma 23.6), offset_untrimmed_uv=50.738..529.08(sigma 166), ripple_mvpp=0.047251..0.17941(sigma 0.0434), offset_duty_uv=1.3999..76.906(sigma 23.2), offset_g50_uv=6.0988..76.23(sigma 22.6), offset_g50_signed_uv=-76.23..15.62(sigma 27.8), ripple_g50_mvpp=0.082796..0.35673(sigma 0.087), offset_duty_g50_model_uv=6.5804..76.476(sigma 22.5), dac_range_uv=1634..1836.4(sigma 59.6), dac_step_uv=51.873..58.299(sigma 1.89), dac_step_trim_uv=53.968..61.989(sigma 2.42), model_residual_uv=-18.738..29.015(sigma 18.7), offset_signed_uv=-77.174..27.261(sigma 31.4), untrimmed_trim_uv=-527.86..441.87(sigma 305), drift_uv=-62.257..26.266(sigma 26.7), scale=1.3323..1.3354(sigma 0.000933), code=24..41(sigma 5.39), dnl_worst_steps=0.10775..0.4185(sigma 0.121), code_margin=22..31(sigma 3.2), ripple_code=30..49(sigma 6.32), ripple_code_margin=14..31(sigma 5.85), chopped_untrimmed_uv=26.496..3718.2(sigma 1.28e+03), chopped_untrimmed_signed_uv=-3718.2..524.36(sigma 1.45e+03), chopped_model_uv=-107.53..99.973(sigma 63.5), chopped_trim_uv=-40.594..93.266(sigma 48.7), chopped_drift_uv=-169.94..54.689(sigma 89), chopped_drift_pct=1.4166..14.077(sigma 4.07), ripple_code_model=30..48(sigma 6.08), chopped_residual_uv=8.9834..171.59(sigma 51.8), chopped_residual_signed_uv=-171.59..71.293(sigma 90.9) and 3 more
+    row offset, met on the schematic: 77.1739 uV (at most 150) at fast_hot_slow_passives sample 6; 8 values from 0.63763 to 77.174
+    row offset_untrimmed, measured on the schematic: 411.19 uV (no limit) at fast_hot_slow_passives sample 1; 8 values from 50.738 to 529.08
+    row ripple, met on the schematic: 0.179409 mV (at most 10) at fast_hot_slow_passives sample 2; 8 values from 0.047251 to 0.17941
+    row offset_duty, met on the schematic: 76.9057 uV (at most 150) at fast_hot_slow_passives sample 6; 8 values from 1.3999 to 76.906
+    row dac_range, met on the schematic: 1634.01 uV (at least 1000) at fast_hot_slow_passives sample 3; 8 values from 1634 to 1836.4
+    row trim_code_margin, met on the schematic: 22 codes (at least 1) at fast_hot_slow_passives sample 5; 8 values from 22 to 31
+    row ripple_code_margin, met on the schematic: 14 codes (at least 1) at fast_hot_slow_passives sample 7; 8 values from 14 to 31
+    row ripple_dac_range, met on the schematic: 7072.96 uV (at least 6000) at fast_hot_slow_passives sample 6; 8 values from 7073 to 7534
+    row ripple_dac_step, missed on the schematic: 239.174 uV (at most 200) at fast_hot_slow_passives sample 8; 8 values from 224.54 to 239.17, 8 outside
+    row offset_g50, met on the schematic: 76.2304 uV (at most 150) at fast_hot_slow_passives sample 6; 8 values from 6.0988 to 76.23
+    row offset_duty_g50, met on the schematic: 76.4764 uV (at most 150) at fast_hot_slow_passives sample 6; 8 values from 6.5804 to 76.476
+    row ripple_g50, met on the schematic: 0.356729 mV (at most 10) at fast_hot_slow_passives sample 2; 8 values from 0.082796 to 0.35673
+    Not a sign-off. Schematic of bias, trim_dac, clkgen, gain_select; runs in build/crossings/trim_fast_hot_slow_passives/spec
     exit status 1
 
 sine bench at slow_cold_fast_passives
@@ -564,9 +620,26 @@ Made by::
 
 ::
 
-    sine slow_cold_fast_passives: bw_mhz=1.9001, gain_dc_vv=19.976, gain_1mhz_vv=17.994, gain_1mhz_db=-0.91797
-    row running_bandwidth, met on the schematic: 1.90005 MHz (at least 1) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/sine_slow_cold_fast_passives/spec
+    sine slow_cold_fast_passives: bw_mhz=1.8927, gain_dc_vv=19.985, gain_1mhz_vv=17.988, gain_1mhz_db=-0.92099
+    sine slow_cold_fast_passives g50=1: bw_mhz=2.1873, gain_dc_vv=49.947, gain_1mhz_vv=46.954, gain_1mhz_db=-0.54602
+    row running_bandwidth, met on the schematic: 1.89267 MHz (at least 1) at slow_cold_fast_passives
+    row running_bandwidth_g50, met on the schematic: 2.18734 MHz (at least 1) at slow_cold_fast_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/sine_slow_cold_fast_passives/spec
+    exit status 0
+
+sine bench at slow_cold_fast_passives, 50 V/V
+---------------------------------------------
+
+Made by::
+
+    signoff sim build/crossings/crossings.toml sine --corner slow_cold_fast_passives --at g50=1 --out build/crossings/sine_slow_cold_fast_passives_g50
+
+::
+
+    sine slow_cold_fast_passives g50=1.0: bw_mhz=2.1873, gain_dc_vv=49.947, gain_1mhz_vv=46.954, gain_1mhz_db=-0.54602
+    row running_bandwidth, met on the schematic: 2.18734 MHz (at least 1) at slow_cold_fast_passives g50=1.0
+    row running_bandwidth_g50, met on the schematic: 2.18734 MHz (at least 1) at slow_cold_fast_passives g50=1.0
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/sine_slow_cold_fast_passives_g50/spec
     exit status 0
 
 loop bench at slow_cold_fast_passives
@@ -578,11 +651,34 @@ Made by::
 
 ::
 
-    loop slow_cold_fast_passives: pm_dm_deg=85.243, fc_dm_mhz=3.7415, loop_gain_dm_db=90.365, loop_gain_dm_swing_db=89.534, pm_cm_deg=61.618, fc_cm_mhz=7.0783, loop_gain_cm_db=39.799, phase_dc_cm_deg=-180
-    row phase_margin, met on the schematic: 85.243 deg (at least 55) at slow_cold_fast_passives
-    row cmfb_phase_margin, met on the schematic: 61.6182 deg (at least 55) at slow_cold_fast_passives
-    row loop_gain_swing, met on the schematic: 89.5335 dB (at least 80) at slow_cold_fast_passives
-    Not a sign-off. Schematic of bias, clkgen, trim_dac; runs in build/crossings/loop_slow_cold_fast_passives/spec
+    loop slow_cold_fast_passives: pm_dm_deg=85.141, fc_dm_mhz=3.7043, pm_dm_rest_deg=85.154, pm_cm_deg=67.549, fc_cm_mhz=4.9756, pm_cm_rest_deg=67.807, loop_gain_dm_db=92.608, loop_gain_dm_swing_db=91.561, loop_gain_cm_db=39.827, phase_dc_cm_deg=-180
+    loop slow_cold_fast_passives g50=1: pm_dm_deg=67.509, fc_dm_mhz=2.6591, pm_dm_rest_deg=67.509, pm_cm_deg=68.444, fc_cm_mhz=4.9582, pm_cm_rest_deg=68.72, loop_gain_dm_db=86.017, loop_gain_dm_swing_db=84.843, loop_gain_cm_db=47.276, phase_dc_cm_deg=-180
+    row phase_margin, met on the schematic: 85.1406 deg (at least 55) at slow_cold_fast_passives
+    row cmfb_phase_margin, met on the schematic: 67.5493 deg (at least 55) at slow_cold_fast_passives
+    row loop_gain_swing, met on the schematic: 91.5609 dB (at least 80) at slow_cold_fast_passives
+    row phase_margin_g50, met on the schematic: 67.5092 deg (at least 55) at slow_cold_fast_passives g50=1
+    row cmfb_phase_margin_g50, met on the schematic: 68.4438 deg (at least 55) at slow_cold_fast_passives g50=1
+    row loop_gain_swing_g50, met on the schematic: 84.8433 dB (at least 80) at slow_cold_fast_passives g50=1
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/loop_slow_cold_fast_passives/spec
+    exit status 0
+
+loop bench at slow_cold_fast_passives, 50 V/V
+---------------------------------------------
+
+Made by::
+
+    signoff sim build/crossings/crossings.toml loop --corner slow_cold_fast_passives --at g50=1 --out build/crossings/loop_slow_cold_fast_passives_g50
+
+::
+
+    loop slow_cold_fast_passives g50=1.0: pm_dm_deg=67.509, fc_dm_mhz=2.6591, pm_dm_rest_deg=67.509, pm_cm_deg=68.444, fc_cm_mhz=4.9582, pm_cm_rest_deg=68.72, loop_gain_dm_db=86.017, loop_gain_dm_swing_db=84.843, loop_gain_cm_db=47.276, phase_dc_cm_deg=-180
+    row phase_margin, met on the schematic: 67.5092 deg (at least 55) at slow_cold_fast_passives g50=1.0
+    row cmfb_phase_margin, met on the schematic: 68.4438 deg (at least 55) at slow_cold_fast_passives g50=1.0
+    row loop_gain_swing, met on the schematic: 84.8433 dB (at least 80) at slow_cold_fast_passives g50=1.0
+    row phase_margin_g50, met on the schematic: 67.5092 deg (at least 55) at slow_cold_fast_passives g50=1.0
+    row cmfb_phase_margin_g50, met on the schematic: 68.4438 deg (at least 55) at slow_cold_fast_passives g50=1.0
+    row loop_gain_swing_g50, met on the schematic: 84.8433 dB (at least 80) at slow_cold_fast_passives g50=1.0
+    Not a sign-off. Schematic of bias, clkgen, trim_dac, gain_select; runs in build/crossings/loop_slow_cold_fast_passives_g50/spec
     exit status 0
 
 trim bench at slow_cold_fast_passives, 8 samples
@@ -594,17 +690,20 @@ Made by::
 
 ::
 
-    trim slow_cold_fast_passives mismatch: offset_uv=3.6314..75.497(sigma 23.7), offset_untrimmed_uv=5.8481..369.08(sigma 126), ripple_mvpp=0.087708..0.42307(sigma 0.14), offset_duty_uv=3.9532..76.204(sigma 23.9), dac_range_uv=1691.3..1928.7(sigma 74.5), dac_step_uv=53.693..61.228(sigma 2.37), dac_step_trim_uv=52.526..58.802(sigma 1.99), model_residual_uv=-16.05..27.916(sigma 13.2), offset_signed_uv=-28.47..75.497(sigma 32.3), untrimmed_trim_uv=-359.5..193.63(sigma 177), drift_uv=-34.098..78.041(sigma 34.8), scale=1.2652..1.2693(sigma 0.00157), code=28..38(sigma 3.24), dnl_worst_steps=0.10295..0.40912(sigma 0.118), code_margin=25..31(sigma 2.03), ripple_code=16..46(sigma 9.03), ripple_code_margin=16..29(sigma 5.29), chopped_untrimmed_uv=486.8..4073.4(sigma 1.32e+03), chopped_untrimmed_signed_uv=-3349.3..4073.4(sigma 2.22e+03), chopped_model_uv=-108.46..90.09(sigma 62.5), chopped_trim_uv=-78.629..90.115(sigma 57.6), chopped_drift_uv=-179.65..135.94(sigma 88.5), chopped_drift_pct=0.92296..4.6789(sigma 1.58), ripple_code_model=16..46(sigma 9.03), chopped_residual_uv=1.2224..115.5(sigma 45.5), chopped_residual_signed_uv=-115.5..109.27(sigma 72.8), ripple_dac_range_uv=6877.3..8012.7(sigma 338), ripple_dac_step_uv=218.33..254.37(sigma 10.7), transients=5
-    row offset, met on the schematic: 75.4971 uV (at most 150) at slow_cold_fast_passives sample 3; 8 values from 3.6314 to 75.497
-    row offset_untrimmed, measured on the schematic: 89.2922 uV (no limit) at slow_cold_fast_passives sample 1; 8 values from 5.8481 to 369.08
-    row ripple, met on the schematic: 0.423071 mV (at most 10) at slow_cold_fast_passives sample 6; 8 values from 0.087708 to 0.42307
-    row offset_duty, met on the schematic: 76.2042 uV (at most 150) at slow_cold_fast_passives sample 3; 8 values from 3.9532 to 76.204
-    row dac_range, met on the schematic: 1691.34 uV (at least 1000) at slow_cold_fast_passives sample 7; 8 values from 1691.3 to 1928.7
-    row trim_code_margin, met on the schematic: 25 codes (at least 1) at slow_cold_fast_passives sample 4; 8 values from 25 to 31
-    row ripple_code_margin, met on the schematic: 16 codes (at least 1) at slow_cold_fast_passives sample 8; 8 values from 16 to 29
-    row ripple_dac_range, met on the schematic: 6877.3 uV (at least 6000) at slow_cold_fast_passives sample 7; 8 values from 6877.3 to 8012.7
-    row ripple_dac_step, missed on the schematic: 254.372 uV (at most 200) at slow_cold_fast_passives sample 8; 8 values from 218.33 to 254.37, 8 outside
-    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_slow_cold_fast_passives/spec
+    trim slow_cold_fast_passives mismatch: offset_uv=6.4824..92.436(sigma 30.3), offset_untrimmed_uv=56.973..448(sigma 161), ripple_mvpp=0.21225..0.88578(sigma 0.253), offset_duty_uv=6.779..92.707(sigma 30.1), offset_g50_uv=8.6592..77.124(sigma 24), offset_g50_signed_uv=-17.198..77.124(sigma 30.5), ripple_g50_mvpp=0.43411..1.7207(sigma 0.501), offset_duty_g50_model_uv=9.5012..77.416(sigma 23.8), dac_range_uv=1732.3..1971.5(sigma 73.6), dac_step_uv=54.993..62.587(sigma 2.34), dac_step_trim_uv=53.398..59.92(sigma 1.98), model_residual_uv=-17.648..27.09(sigma 18.3), offset_signed_uv=-18.083..92.436(sigma 37.3), untrimmed_trim_uv=-458.21..402(sigma 266), drift_uv=-30.968..89.461(sigma 35.5), scale=1.2687..1.2721(sigma 0.00118), code=25..40(sigma 4.81), dnl_worst_steps=0.10294..0.40914(sigma 0.118), code_margin=23..31(sigma 2.92), ripple_code=30..48(sigma 6.16), ripple_code_margin=15..31(sigma 5.69), chopped_untrimmed_uv=80.945..3661.4(sigma 1.25e+03), chopped_untrimmed_signed_uv=-3661.4..583.72(sigma 1.45e+03), chopped_model_uv=-111.48..94.273(sigma 82), chopped_trim_uv=-94.112..84.506(sigma 60.8), chopped_drift_uv=-88.453..138.62(sigma 91.5), chopped_drift_pct=2.4493..36.094(sigma 11.1), ripple_code_model=29..48(sigma 6.35), chopped_residual_uv=7.5087..223.12(sigma 77.2), chopped_residual_signed_uv=-105.87..223.12(sigma 116) and 3 more
+    row offset, met on the schematic: 92.4363 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 6.4824 to 92.436
+    row offset_untrimmed, measured on the schematic: 410.729 uV (no limit) at slow_cold_fast_passives sample 1; 8 values from 56.973 to 448
+    row ripple, met on the schematic: 0.885779 mV (at most 10) at slow_cold_fast_passives sample 2; 8 values from 0.21225 to 0.88578
+    row offset_duty, met on the schematic: 92.7073 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 6.779 to 92.707
+    row dac_range, met on the schematic: 1732.29 uV (at least 1000) at slow_cold_fast_passives sample 3; 8 values from 1732.3 to 1971.5
+    row trim_code_margin, met on the schematic: 23 codes (at least 1) at slow_cold_fast_passives sample 5; 8 values from 23 to 31
+    row ripple_code_margin, met on the schematic: 15 codes (at least 1) at slow_cold_fast_passives sample 7; 8 values from 15 to 31
+    row ripple_dac_range, met on the schematic: 7299.61 uV (at least 6000) at slow_cold_fast_passives sample 6; 8 values from 7299.6 to 7719.5
+    row ripple_dac_step, missed on the schematic: 245.064 uV (at most 200) at slow_cold_fast_passives sample 8; 8 values from 231.73 to 245.06, 8 outside
+    row offset_g50, met on the schematic: 77.1238 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 8.6592 to 77.124
+    row offset_duty_g50, met on the schematic: 77.4158 uV (at most 150) at slow_cold_fast_passives sample 6; 8 values from 9.5012 to 77.416
+    row ripple_g50, met on the schematic: 1.72068 mV (at most 10) at slow_cold_fast_passives sample 2; 8 values from 0.43411 to 1.7207
+    Not a sign-off. Schematic of bias, trim_dac, clkgen, gain_select; runs in build/crossings/trim_slow_cold_fast_passives/spec
     exit status 1
 
 trim bench at typical, vdd=1.89 vcm=0.8, 8 samples
@@ -616,17 +715,20 @@ Made by::
 
 ::
 
-    trim typical vcm=0.8 vdd=1.89 mismatch: offset_uv=0.28296..42.062(sigma 14.5), offset_untrimmed_uv=4.9785..383.23(sigma 132), ripple_mvpp=0.069634..0.17061(sigma 0.0404), offset_duty_uv=0.35899..41.708(sigma 14.3), dac_range_uv=1674.2..1899.8(sigma 71.7), dac_step_uv=53.149..60.309(sigma 2.28), dac_step_trim_uv=52.026..59.09(sigma 2.25), model_residual_uv=-24.128..11.417(sigma 12.8), offset_signed_uv=-42.062..0.28296(sigma 14.6), untrimmed_trim_uv=-375.58..234.64(sigma 194), drift_uv=-21.515..25.969(sigma 15.6), scale=1.293..1.2955(sigma 0.000808), code=27..38(sigma 3.52), dnl_worst_steps=0.1054..0.41404(sigma 0.119), code_margin=25..31(sigma 2.23), ripple_code=16..46(sigma 9.03), ripple_code_margin=16..29(sigma 5.29), chopped_untrimmed_uv=498.86..4089(sigma 1.33e+03), chopped_untrimmed_signed_uv=-3366.3..4089(sigma 2.23e+03), chopped_model_uv=-82.109..94.571(sigma 69.6), chopped_trim_uv=-104.64..137.38(sigma 81.2), chopped_drift_uv=-82.744..70.865(sigma 45), chopped_drift_pct=0.0019071..3.9446(sigma 1.49), ripple_code_model=16..46(sigma 9.03), chopped_residual_uv=11.262..82.534(sigma 28.1), chopped_residual_signed_uv=-73.921..82.534(sigma 49.5), ripple_dac_range_uv=6664.8..7900(sigma 370), ripple_dac_step_uv=211.58..250.79(sigma 11.8), transients=5
-    row offset, met on the schematic: 42.0618 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 2; 8 values from 0.28296 to 42.062
-    row offset_untrimmed, measured on the schematic: 72.3302 uV (no limit) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 4.9785 to 383.23
-    row ripple, met on the schematic: 0.170614 mV (at most 10) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 0.069634 to 0.17061
-    row offset_duty, met on the schematic: 41.7082 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 2; 8 values from 0.35899 to 41.708
-    row dac_range, met on the schematic: 1674.2 uV (at least 1000) at typical vcm=0.8 vdd=1.89 sample 7; 8 values from 1674.2 to 1899.8
-    row trim_code_margin, met on the schematic: 25 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 4; 8 values from 25 to 31
-    row ripple_code_margin, met on the schematic: 16 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 16 to 29
-    row ripple_dac_range, met on the schematic: 6664.75 uV (at least 6000) at typical vcm=0.8 vdd=1.89 sample 7; 8 values from 6664.8 to 7900
-    row ripple_dac_step, missed on the schematic: 250.795 uV (at most 200) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 211.58 to 250.79, 8 outside
-    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_high_cm_low/spec
+    trim typical vcm=0.8 vdd=1.89 mismatch: offset_uv=0.96211..17.986(sigma 5.64), offset_untrimmed_uv=43.224..487.75(sigma 169), ripple_mvpp=0.10745..0.296(sigma 0.072), offset_duty_uv=1.761..17.592(sigma 5.43), offset_g50_uv=0.25407..20.683(sigma 7.55), offset_g50_signed_uv=-20.683..17.455(sigma 11.6), ripple_g50_mvpp=0.1985..0.55728(sigma 0.138), offset_duty_g50_model_uv=1.1514..21.053(sigma 7.47), dac_range_uv=1709.4..1940.3(sigma 69.8), dac_step_uv=54.266..61.596(sigma 2.21), dac_step_trim_uv=53.169..60.386(sigma 2.19), model_residual_uv=-25.279..21.11(sigma 16.4), offset_signed_uv=-17.986..15.529(sigma 11.6), untrimmed_trim_uv=-495.81..421.07(sigma 287), drift_uv=-28.143..41.411(sigma 19.9), scale=1.2982..1.3017(sigma 0.00121), code=24..40(sigma 5.09), dnl_worst_steps=0.10536..0.41405(sigma 0.119), code_margin=23..31(sigma 3.07), ripple_code=30..48(sigma 6.08), ripple_code_margin=15..31(sigma 5.6), chopped_untrimmed_uv=47.386..3692.9(sigma 1.27e+03), chopped_untrimmed_signed_uv=-3692.9..550.53(sigma 1.45e+03), chopped_model_uv=-53.872..115.17(sigma 52.6), chopped_trim_uv=-75.744..107.21(sigma 52.6), chopped_drift_uv=-75.086..73.931(sigma 57.5), chopped_drift_pct=1.3111..31.232(sigma 10), ripple_code_model=30..48(sigma 6.08), chopped_residual_uv=9.9043..115.11(sigma 38.4), chopped_residual_signed_uv=-28.758..115.11(sigma 58.3) and 3 more
+    row offset, met on the schematic: 17.9861 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 0.96211 to 17.986
+    row offset_untrimmed, measured on the schematic: 423.815 uV (no limit) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 43.224 to 487.75
+    row ripple, met on the schematic: 0.296 mV (at most 10) at typical vcm=0.8 vdd=1.89 sample 2; 8 values from 0.10745 to 0.296
+    row offset_duty, met on the schematic: 17.5923 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 1.761 to 17.592
+    row dac_range, met on the schematic: 1709.39 uV (at least 1000) at typical vcm=0.8 vdd=1.89 sample 3; 8 values from 1709.4 to 1940.3
+    row trim_code_margin, met on the schematic: 23 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 5; 8 values from 23 to 31
+    row ripple_code_margin, met on the schematic: 15 codes (at least 1) at typical vcm=0.8 vdd=1.89 sample 7; 8 values from 15 to 31
+    row ripple_dac_range, met on the schematic: 7132.94 uV (at least 6000) at typical vcm=0.8 vdd=1.89 sample 6; 8 values from 7132.9 to 7573.1
+    row ripple_dac_step, missed on the schematic: 240.417 uV (at most 200) at typical vcm=0.8 vdd=1.89 sample 8; 8 values from 226.44 to 240.42, 8 outside
+    row offset_g50, met on the schematic: 20.6827 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 0.25407 to 20.683
+    row offset_duty_g50, met on the schematic: 21.0532 uV (at most 150) at typical vcm=0.8 vdd=1.89 sample 1; 8 values from 1.1514 to 21.053
+    row ripple_g50, met on the schematic: 0.557282 mV (at most 10) at typical vcm=0.8 vdd=1.89 sample 2; 8 values from 0.1985 to 0.55728
+    Not a sign-off. Schematic of bias, trim_dac, clkgen, gain_select; runs in build/crossings/trim_vdd_high_cm_low/spec
     exit status 1
 
 trim bench at typical, vdd=1.71 vcm=1.0, 8 samples
@@ -638,16 +740,19 @@ Made by::
 
 ::
 
-    trim typical vcm=1.0 vdd=1.71 mismatch: offset_uv=2.1839..56.294(sigma 18), offset_untrimmed_uv=32.156..370.42(sigma 115), ripple_mvpp=0.077773..0.43773(sigma 0.122), offset_duty_uv=2.7438..56.88(sigma 18.4), dac_range_uv=1616.6..1836.4(sigma 69.9), dac_step_uv=51.32..58.299(sigma 2.22), dac_step_trim_uv=52.026..59.09(sigma 2.25), model_residual_uv=-24.128..11.417(sigma 12.8), offset_signed_uv=-56.294..30.209(sigma 24.7), untrimmed_trim_uv=-375.58..234.64(sigma 194), drift_uv=-35.42..17.62(sigma 17.9), scale=1.293..1.2955(sigma 0.000808), code=27..38(sigma 3.52), dnl_worst_steps=0.1054..0.41404(sigma 0.119), code_margin=25..31(sigma 2.23), ripple_code=16..46(sigma 9.03), ripple_code_margin=16..29(sigma 5.29), chopped_untrimmed_uv=498.86..4089(sigma 1.33e+03), chopped_untrimmed_signed_uv=-3366.3..4089(sigma 2.23e+03), chopped_model_uv=-82.109..94.571(sigma 69.6), chopped_trim_uv=-104.64..137.38(sigma 81.2), chopped_drift_uv=-50.139..58.71(sigma 34), chopped_drift_pct=0.35711..3.7471(sigma 1.24), ripple_code_model=16..46(sigma 9.03), chopped_residual_uv=12.297..196.09(sigma 59.2), chopped_residual_signed_uv=-154.78..196.09(sigma 110), ripple_dac_range_uv=6664.8..7900(sigma 370), ripple_dac_step_uv=211.58..250.79(sigma 11.8), transients=5
-    row offset, met on the schematic: 56.2945 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 2.1839 to 56.294
-    row offset_untrimmed, measured on the schematic: 75.7853 uV (no limit) at typical vcm=1.0 vdd=1.71 sample 1; 8 values from 32.156 to 370.42
-    row ripple, met on the schematic: 0.437729 mV (at most 10) at typical vcm=1.0 vdd=1.71 sample 8; 8 values from 0.077773 to 0.43773
-    row offset_duty, met on the schematic: 56.8796 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 2.7438 to 56.88
-    row dac_range, met on the schematic: 1616.57 uV (at least 1000) at typical vcm=1.0 vdd=1.71 sample 7; 8 values from 1616.6 to 1836.4
-    row trim_code_margin, met on the schematic: 25 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 4; 8 values from 25 to 31
-    row ripple_code_margin, met on the schematic: 16 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 8; 8 values from 16 to 29
-    row ripple_dac_range, met on the schematic: 6664.75 uV (at least 6000) at typical vcm=1.0 vdd=1.71 sample 7; 8 values from 6664.8 to 7900
-    row ripple_dac_step, missed on the schematic: 250.795 uV (at most 200) at typical vcm=1.0 vdd=1.71 sample 8; 8 values from 211.58 to 250.79, 8 outside
-    Not a sign-off. Schematic of bias, trim_dac, clkgen; runs in build/crossings/trim_vdd_low_cm_high/spec
+    trim typical vcm=1.0 vdd=1.71 mismatch: offset_uv=2.4998..74.044(sigma 22.9), offset_untrimmed_uv=47.294..508.01(sigma 165), ripple_mvpp=0.045946..0.31975(sigma 0.099), offset_duty_uv=2.9314..74.235(sigma 22.6), offset_g50_uv=1.4127..73.524(sigma 23.3), offset_g50_signed_uv=-73.524..36.038(sigma 35.4), ripple_g50_mvpp=0.079514..0.76889(sigma 0.21), offset_duty_g50_model_uv=1.8325..73.678(sigma 23.3), dac_range_uv=1651.9..1877.1(sigma 68.2), dac_step_uv=52.441..59.591(sigma 2.17), dac_step_trim_uv=53.169..60.386(sigma 2.19), model_residual_uv=-25.279..21.11(sigma 16.4), offset_signed_uv=-74.044..37.285(sigma 35.2), untrimmed_trim_uv=-495.81..421.07(sigma 287), drift_uv=-49.107..25.899(sigma 22.1), scale=1.2982..1.3017(sigma 0.00121), code=24..40(sigma 5.09), dnl_worst_steps=0.10536..0.41405(sigma 0.119), code_margin=23..31(sigma 3.07), ripple_code=30..48(sigma 6.08), ripple_code_margin=15..31(sigma 5.6), chopped_untrimmed_uv=47.386..3692.9(sigma 1.27e+03), chopped_untrimmed_signed_uv=-3692.9..550.53(sigma 1.45e+03), chopped_model_uv=-53.872..115.17(sigma 52.6), chopped_trim_uv=-75.744..107.21(sigma 52.6), chopped_drift_uv=-55.938..68.953(sigma 47.1), chopped_drift_pct=1.2411..28.68(sigma 9.27), ripple_code_model=30..48(sigma 6.08), chopped_residual_uv=14.757..120.64(sigma 45.2), chopped_residual_signed_uv=-120.64..118.79(sigma 84.3) and 3 more
+    row offset, met on the schematic: 74.0436 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 2.4998 to 74.044
+    row offset_untrimmed, measured on the schematic: 418.54 uV (no limit) at typical vcm=1.0 vdd=1.71 sample 1; 8 values from 47.294 to 508.01
+    row ripple, met on the schematic: 0.31975 mV (at most 10) at typical vcm=1.0 vdd=1.71 sample 5; 8 values from 0.045946 to 0.31975
+    row offset_duty, met on the schematic: 74.235 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 2.9314 to 74.235
+    row dac_range, met on the schematic: 1651.88 uV (at least 1000) at typical vcm=1.0 vdd=1.71 sample 3; 8 values from 1651.9 to 1877.1
+    row trim_code_margin, met on the schematic: 23 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 5; 8 values from 23 to 31
+    row ripple_code_margin, met on the schematic: 15 codes (at least 1) at typical vcm=1.0 vdd=1.71 sample 7; 8 values from 15 to 31
+    row ripple_dac_range, met on the schematic: 7132.94 uV (at least 6000) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 7132.9 to 7573.1
+    row ripple_dac_step, missed on the schematic: 240.417 uV (at most 200) at typical vcm=1.0 vdd=1.71 sample 8; 8 values from 226.44 to 240.42, 8 outside
+    row offset_g50, met on the schematic: 73.524 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 1.4127 to 73.524
+    row offset_duty_g50, met on the schematic: 73.6783 uV (at most 150) at typical vcm=1.0 vdd=1.71 sample 6; 8 values from 1.8325 to 73.678
+    row ripple_g50, met on the schematic: 0.768885 mV (at most 10) at typical vcm=1.0 vdd=1.71 sample 5; 8 values from 0.079514 to 0.76889
+    Not a sign-off. Schematic of bias, trim_dac, clkgen, gain_select; runs in build/crossings/trim_vdd_low_cm_high/spec
     exit status 1
 

@@ -400,13 +400,19 @@ its noise, its load on the folding node, the duty row) was found sound there.
      - With g50 high, Miller capacitors cut by 21/51 move the CMFB loop's crossover from 4 to
        7 MHz to 10 to 17 MHz at fast_hot, and its margin from 63 to about 35 to 45 degrees.
      - serious
-     - Not yet: the 50 V/V mode is not built.
-     - Not yet: pm_cm_deg and pm_dm_deg in both modes at every corner.
+     - Built: part of each Miller capacitor (0.29 of 1.12 pF) is switched to the other side at
+       50 V/V, so the differential Miller capacitance falls to 0.55 pF while the common-mode
+       loop sees 1.12 pF in both modes and keeps its crossover (3.1 to 5.1 MHz over the
+       corners, the same in both modes at each corner to 0.1%, in the signoff run that the
+       README's results name).
+     - Exists: rows phase_margin, cmfb_phase_margin and their _g50 rows, the least of the
+       outputs at rest and at +-0.4 V a side, at every corner.
    * - DR27
      - At 50 V/V the function bench's +-40 mV asks for 2 V differential at the outputs.
      - serious
-     - Not yet: full scale per mode, +-16 mV at 50 V/V.
-     - Not yet: the function bench at +-16 mV in the 50 V/V mode.
+     - Built: every bench that takes the mode scales its stimulus by 20/gain, so full scale is
+       +-16 mV at 50 V/V.
+     - Exists: row function_g50 (+-16 mV), and the ac, loop and step benches at 50 V/V.
    * - DR28
      - A clock-high held point with its own first solve, the ripple trim's bit weights at every
        sample and a second mode's transients take CI past 200 CPU minutes.
@@ -416,20 +422,25 @@ its noise, its load on the folding node, the duty row) was found sound there.
        there (codes 0 and 63) rather than a block run a corner, because a block run draws
        other mismatch and the step moves about 4% sigma from sample to sample. Both DACs
        were rebuilt with one cascode and steering pair a bit, which took the function bench
-       from 144 to 59 CPU seconds (doc/failures.rst). The 50 V/V part is not built.
+       from 144 to 59 CPU seconds (doc/failures.rst). At 50 V/V the trim bench runs one final
+       transient a sample with the codes found at 20 V/V and takes the duty cases from the
+       model's duty term; the short benches run once more with g50 high.
      - Exists: the CPU total that .ci/run prints (see the README's results).
    * - DR29
      - A gain switch in series with an ota input carries the chopper's charge and slows the
        running loop.
      - serious
-     - Not yet: the switch taps the feedback string.
-     - Not yet: the sine bench at slow_cold_high_cm in both modes.
+     - Built: a transmission gate per side shorts the outer 603 kohm of the 1005 kohm feedback
+       string at 20 V/V; nothing switches at the summing nodes.
+     - Exists: rows running_bandwidth and running_bandwidth_g50 (sine bench) at every corner,
+       slow_cold_high_cm among them.
    * - DR30
      - The ripple target does not carry to 50 V/V (about 2.5 times the 20 V/V ripple).
      - moderate
-     - Not yet: the 50 V/V ripple is budgeted at 7.5 mV. At 20 V/V the ripple trim leaves
-       tenths of a millivolt (the README's results).
-     - Not yet: the ripple row in the 50 V/V mode.
+     - The 50 V/V ripple is budgeted at 7.5 mV under the 10 mV row. With the ripple trim it is
+       about twice the 20 V/V ripple (the ratio of the two modes' Miller capacitance), a little
+       over a millivolt at fast_hot (the README's results).
+     - Exists: row ripple_g50 at every corner over 8 samples.
 
 The ripple trim was then built with three departures from the plan, each with its reason in
 doc/failures.rst: its own reference (five copies of the offset trim's reference fingers in the
@@ -512,3 +523,80 @@ departures from the plan. It did not check the model's ripple with the ripple co
 ac, step and sine benches at the corners, the typical and slow_cold corners, the locked seeds,
 the 50 V/V mode, or the routing of folda and foldb to the DAC, where clock coupling would add
 chopped offset.
+
+Review of the 50 V/V mode
+-------------------------
+
+The 50 V/V mode was built as DR26 to DR30 ask: a transmission gate on each feedback string,
+part of each Miller capacitor switched across to the other side, and a CMFB sense divider of
+2 x 800 kohm for the loop gain at 50 V/V. Before the drawn ota was changed, a reviewer who read
+only the specification, the plan, its review and a write-up of the change worked cases through
+it, on the schematic with signoff sim and scratch decks of its own: the loop bench with 8
+samples at slow_cold_high_cm, the crossing of ff, 110 C with 1.71 V, the crossing of ss,
+-20 C with fast passives, the switches' on-resistance and leakage over the output swing, g50
+switched with the clock running, and two trim samples of mismatch seed 7 at fast_hot, which
+no project run uses. Its findings and what was done with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - At ff, 110 C and 1.71 V, a crossing of the ranges, the loop gain at +-0.4 V a side at
+       50 V/V is 76.1 dB against the 80 dB row (83.4 dB at 20 V/V), because the feedback
+       factor costs 7.7 dB and the second stage's load devices lose their headroom at the
+       low supply. The gain error it leaves is about 0.02%.
+     - moderate
+     - Not mended. A CMFB reference at 0.46 of the supply in place of 0.5 gave 77.8 dB there
+       (loop bench, schematic), a 1.2 Mohm sense divider 0.2 dB more than 800 kohm at
+       fast_hot, and longer pmos cascodes break the sizing rule. Listed in signoff/pending as
+       a crossing miss with its figure.
+     - Exists: the loop bench at that crossing (scratch runs with signoff sim's --at vdd=1.71
+       at fast_hot).
+   * - G2
+     - The loop bench cannot run under mismatch at 50 V/V: a sample's held offset times the
+       noise gain of 51 puts the outputs 0.1 V off the +-0.4 V a side the shunt drive aimed at,
+       and the script stops (2 of 8 samples at slow_cold_high_cm).
+     - minor
+     - The loop bench now takes the outputs' differential voltage at rest first and drives
+       the shunt about it.
+     - Exists: the loop bench's swing check, which stops a run off +-0.4 V a side.
+   * - G3
+     - The phase margins were read at rest only. At slow_cold_high_cm the common-mode margin is
+       8 degrees lower with the outputs at +-0.4 V a side.
+     - minor
+     - The loop bench reads both loops at rest and at +-0.4 V a side, and pm_dm_deg and
+       pm_cm_deg are the least of the three points.
+     - Exists: rows phase_margin, cmfb_phase_margin and their _g50 rows.
+   * - G4
+     - The compensation switches were standard-threshold and reached about 70 kohm at the
+       0.93 V output common mode at ss, -20 C and 1.71 V (the same hazard as DR20), which
+       cost 5.9 degrees of differential margin at 50 V/V.
+     - minor
+     - Low-threshold halves, as the input chopper and the string switches have. The margin at
+       slow_cold_high_cm at 50 V/V went from 62.9 to 68.3 degrees (schematic).
+     - Exists: rows phase_margin_g50 and cmfb_phase_margin_g50 at slow_cold_high_cm.
+   * - G5
+     - The write-up's margins and two comments of the netlists did not match the circuit: the
+       differential Miller capacitance measures 0.55 pF, not 0.46, and the outer string's
+       capacitor does not give it the inner section's time constant.
+     - minor
+     - The comments were corrected. The figures in the project's documents come from the CI
+       run.
+     - Exists: the README's results and the datasheet, from that run.
+
+The reviewer found sound: the string switch's on-resistance (at most 398 ohm over 0.2 to
+1.6 V at every corner, 0.1% of 402 kohm), the off switch's leakage at ff, 110 C (at most
+1.4 nA, about 17 uV a side at the shunt), the gain error and bandwidth at slow_cold in both
+modes, g50 switched with the clock running at slow_cold_high_cm (settled to 1% in 0.48 and
+0.45 us, the output common mode moving 0.5 mV), the running bandwidth and noise at 50 V/V at
+slow_cold_high_cm, the trimmed offset and ripple at 50 V/V on its two samples (11 to 24 uV,
+0.29 to 1.12 mV pp), the larger sense divider (common-mode margin up 2 degrees, the output
+common mode unchanged) and start-up at 50 V/V. It did not check the extracted ota, g50
+switched at fast_hot or near full scale, the function and step benches at 50 V/V, the trim at
+other corners or on more samples, the sf and fs corners, or an open g50 pin.

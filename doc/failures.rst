@@ -505,3 +505,48 @@ way on every sample (sample 1: -31.6 uV at 50.3% against -30.9 uV
 at 50%, the model -30.2 uV). The clock is high in the phase whose held output is V2, so a
 longer high time pulls the offset toward Vu - Vc, and the term is (1 - 2D). The same samples
 then agree within 1.1 uV.
+
+String switch too small for the 20 V/V gain
+-------------------------------------------
+
+The first string switch of the gain select (lvt halves of W 8 um) put its on-resistance in
+series with the 402 kohm of every 20 V/V run, and the held gain error rose from 0.04 to 0.54%
+at slow_cold (ac bench, worst of the outputs at rest and at +-0.4 V a side, schematic, in the
+working copy of the 50 V/V mode), where ss devices at -20 C and 1.71 V leave both halves weak.
+At W 32 um the
+same bench gives 0.17% there and 0.03% at typical.
+
+Differential margin at 50 V/V with equal time constants
+-------------------------------------------------------
+
+The outer 603 kohm of the 50 V/V feedback string was first given 22 fF, the capacitor that
+makes its time constant equal to the inner section's. The loop bench gave a differential
+margin of 59 degrees at typical (schematic), against 89 at 20 V/V, because the outer string's
+own distributed capacitance to the substrate lags the feedback at the crossover. 50 fF
+across it and a differential Miller capacitance of 0.54 pF in place of 0.46 pF (21/51 of
+1.12) give 66 to 73 degrees at the four corners, and the held bandwidth keeps 1.9 to 2.6 MHz.
+
+Loop gain at 50 V/V and 110 C
+-----------------------------
+
+The loop gain at +-0.4 V a side falls with the feedback factor, by 7.7 dB from 20 to 50 V/V,
+and read 79.97 dB at fast_hot (loop bench at 50 V/V, schematic) against the 80 dB row. The
+pmos cascodes set the first stage's output resistance, but at L 1 they fall below the sizing
+rule (fT at least ten times GBW) and cost 2 to 3 degrees of CMFB margin. The CMFB sense
+divider (2 x 200 kohm) loaded the second stage instead; at 2 x 800 kohm the loop gain is
+81.8 dB there, and the CMFB margin rose by 2 degrees because the divider's bypass zero moved
+down. At the crossing of ff and 110 C with a 1.71 V supply the design review found 76.1 dB
+(G1), where the second stage's loads also lose headroom. A CMFB reference at 0.46 of the
+supply gave 77.8 dB there and a 1.2 Mohm divider 0.2 dB more than 800 kohm (schematic, loop
+bench at that point), so that case stands in signoff/pending with its figure.
+
+Negative switch resistance in the model's passives
+--------------------------------------------------
+
+The model bench first read the 20 V/V string as two sections, the inner 402 kohm and the on
+gain switch across the outer 603 kohm, each from its share of one drop at 1 Hz. In the signoff
+run of commit 1ebbf81 (ota extracted) the switch read -58 ohm at slow_cold_high_cm, outside the
+bench's bound, and the model_bandwidth row had no value there. The resistors' voltage
+coefficient enters that split, and a few hundred ohm against 402 kohm is below what the split
+can resolve, while the sum is exact. At 20 V/V the model now folds the switch into one string
+of the sum, with no tap, and the row is met there (1.8%).

@@ -48,7 +48,7 @@ class PlotError(RuntimeError):
 
 def bench_folder(run, bench, corner, gain=20):
     """A bench's run folder at a corner; signoff names a 50 V/V run by its g50 level."""
-    folder = Path(run) / "spec" / bench / (corner if gain == 20 else f"{corner}_g50_1.0")
+    folder = Path(run) / "spec" / bench / (corner if gain == 20 else f"{corner}_g50_1")
     if not folder.is_dir():
         raise PlotError(f"no folder {folder} (bench {bench} at {corner})")
     return folder

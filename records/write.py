@@ -10,7 +10,8 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z_0-9]+)=([-+0-9.eE]+|nan|inf)\s*$")
-LIMITS = {"offset_uv": 150, "offset_duty_uv": 150, "ripple_mvpp": 10}
+LIMITS = {"offset_uv": 150, "offset_duty_uv": 150, "ripple_mvpp": 10, "offset_g50_uv": 150,
+          "offset_duty_g50_model_uv": 150, "ripple_g50_mvpp": 10}
 
 
 class RecordError(RuntimeError):
@@ -120,7 +121,8 @@ def main(argv=None):
     parser.add_argument("--bench", default="trim")
     parser.add_argument("--columns", default="code,ripple_code,offset_untrimmed_uv,offset_uv,offset_duty_uv,"
                         "chopped_untrimmed_uv,chopped_residual_uv,ripple_mvpp,dac_range_uv,"
-                        "ripple_dac_step_uv,dnl_worst_steps,transients")
+                        "ripple_dac_step_uv,dnl_worst_steps,offset_g50_uv,offset_duty_g50_model_uv,"
+                        "ripple_g50_mvpp,transients")
     parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, one signoff sim --out folder each")
     args = parser.parse_args(argv)
     runs = []
