@@ -549,8 +549,8 @@ no project run uses. Its findings and what was done with them:
    * - G1
      - At ff, 110 C and 1.71 V, a crossing of the ranges, the loop gain at +-0.4 V a side at
        50 V/V is 76.1 dB against the 80 dB row (83.4 dB at 20 V/V), because the feedback
-       factor costs 7.7 dB and the second stage's load devices lose their headroom at the
-       low supply. The gain error it leaves is about 0.02%.
+       factor costs 7.7 dB and the swing to +-0.4 V a side costs 5.8 dB at the low supply
+       (81.9 dB with the outputs at rest there). The gain error it leaves is about 0.02%.
      - moderate
      - Not mended. A CMFB reference at 0.46 of the supply in place of 0.5 gave 77.8 dB there
        (loop bench, schematic), a 1.2 Mohm sense divider 0.2 dB more than 800 kohm at
@@ -565,7 +565,8 @@ no project run uses. Its findings and what was done with them:
      - minor
      - The loop bench now takes the outputs' differential voltage at rest first and drives
        the shunt about it.
-     - Exists: the loop bench's swing check, which stops a run off +-0.4 V a side.
+     - Exists: the loop bench's swing check, which stops a run off +-0.4 V a side. The
+       bench was not run on mismatch samples again after the change.
    * - G3
      - The phase margins were read at rest only. At slow_cold_high_cm the common-mode margin is
        8 degrees lower with the outputs at +-0.4 V a side.

@@ -24,14 +24,15 @@ injects on the demodulated side of the folding nodes. Both codes are set by pins
 
 At 50 V/V (g50 high) each feedback string is 1005 kohm: a transmission gate that shorts its
 outer 603 kohm at 20 V/V is open, so the gain is 1005/20.1 = 50.0. The switch carries only the
-string's current, and its on-resistance (under 0.4 kohm at every corner) adds to the 402 kohm
-at 20 V/V. The noise gain rises from 21 to 51, so the mode also cuts the differential Miller
-capacitance from 1.12 to 0.55 pF: a 0.29 pF part of each side's Miller capacitor is switched
-across to the other side. For a common-mode signal both outputs move together and the
-capacitance is 1.12 pF in either mode, so the common-mode loop keeps its crossover. Nothing
-switches at the summing nodes, where a switch would carry the input chopper's charge. Full
-scale is +-50 mV at 20 V/V and +-16 mV at 50 V/V, +-0.4 V a side at the outputs in both. The
-trim codes are found at 20 V/V and hold at 50 V/V.
+string's current, and its on-resistance (at most 398 ohm over 0.2 to 1.6 V at every corner, in
+the design review's on-resistance runs of the schematic) adds to the 402 kohm at 20 V/V. The
+noise gain rises from 21 to 51, so the mode also cuts the differential Miller capacitance from
+1.12 to 0.55 pF: a 0.29 pF part of each side's Miller capacitor is switched across to the other
+side. For a common-mode signal both outputs move together and the capacitance is 1.12 pF in
+either mode, so the common-mode loop keeps its crossover. Nothing switches at the summing
+nodes, where a switch would carry the input chopper's charge. Full scale is +-50 mV at 20 V/V
+and +-16 mV at 50 V/V, +-0.4 V a side at the outputs in both. The trim codes are found at 20
+V/V and hold at 50 V/V.
 
 ```
                  line   Rin 4x4 x 20k     402k (Cf 35 fF)  603k (50 fF)
@@ -87,11 +88,13 @@ the chopped offset with the clock held low). The trim bench's log gives each sam
 
 clk, g50 and the trim pins each drive the gates of one CMOS inverter and draw no static
 current. The inverter behind a trim pin or g50 is an nfet_01v8 of 0.42/0.15 um and a pfet_01v8
-of 0.84/0.15 um, and the clock receiver has a pfet of 0.75/0.15 um. VIL and VIH are the input voltages at which the
-inverter's DC gain is -1. The table gives the lowest VIL and the highest VIH over the four
-corners of the specification, each at its own supply, rounded outward to 10 mV. They come from
-a DC sweep of the schematic in 5 mV steps, `python3 benches/blocks/pin_levels.py`, which prints
-each pin at each corner. The skewed process corners (sf, fs) and mismatch were not run.
+of 0.84/0.15 um, and the clock receiver has a pfet of 0.75/0.15 um. VIL and VIH are the input
+voltages at which the inverter's DC gain is -1. The table gives the lowest VIL and the highest
+VIH over the four corners of the specification, each at its own supply, rounded outward to
+10 mV. They come from a DC sweep of the schematic in 5 mV steps,
+`python3 benches/blocks/pin_levels.py`, which prints each pin at each corner (the g50 pin's
+figures from the run of the working copy before commit 1ebbf81). The skewed process corners
+(sf, fs) and mismatch were not run.
 
 | Pins | VIL max | VIH min |
 |---|---|---|
