@@ -550,3 +550,22 @@ bench's bound, and the model_bandwidth row had no value there. The resistors' vo
 coefficient enters that split, and a few hundred ohm against 402 kohm is below what the split
 can resolve, while the sum is exact. At 20 V/V the model now folds the switch into one string
 of the sum, with no tap, and the row is met there (1.8%).
+
+Compensation switches off at ss and -20 C
+-----------------------------------------
+
+The first switches of the split Miller capacitors were standard-threshold halves (nfet W 2 and
+pfet W 4, L 0.15). At ss, -20 C and 1.71 V the design review measured 9.3 to 76 kohm over 0.80
+to 1.00 V, about 70 kohm at the 0.93 V output common mode, and 5.9 degrees less differential
+margin at 50 V/V (schematic, its own decks against the switches replaced by 1 ohm), the
+hazard of DR20 once more. They are now lvt halves (pfet at L 0.35), and the margin at
+slow_cold_high_cm at 50 V/V went from 62.9 to 68.3 degrees (loop bench, schematic).
+
+Loop bench off its swing under mismatch
+---------------------------------------
+
+The loop bench drove the shunt to the full scale's nominal value for +-0.4 V a side. At 50 V/V
+a sample's held offset times the noise gain of 51 put the outputs 0.1 V off that, and the
+script's swing check stopped 2 of 8 samples at slow_cold_high_cm (design review G2,
+schematic). The bench now reads the outputs at rest first and drives the shunt about them.
+It was not run on mismatch samples again after the change.
