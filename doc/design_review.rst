@@ -8,7 +8,8 @@ specification, DR15 to DR25 the findings of the review of the first build, and R
 findings of the review of the running-mode change that followed from them, and CM1 to CM3
 the findings of the review of the common-mode feedback change that the yield run on the
 extracted ota led to, DR26 to DR30 the findings of the review of the plan's ripple trim and
-second gain, and RT1 to RT5 those of the review of the ripple trim as built. Each row gives the failing case, its severity, the fix or the reason for none,
+second gain, RT1 to RT5 those of the review of the ripple trim as built, G1 to G5 those of the
+review of the 50 V/V mode, and DR33 that of the review of the full scale. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
 those of signoff/thumbtrim.toml. Every figure is from a schematic simulation, made before the
 ota was drawn, unless its row says otherwise, and "the signoff run" is the run of
@@ -601,3 +602,24 @@ slow_cold_high_cm, the trimmed offset and ripple at 50 V/V on its two samples (1
 common mode unchanged) and start-up at 50 V/V. It did not check the extracted ota, g50
 switched at fast_hot or near full scale, the function and step benches at 50 V/V, the trim at
 other corners or on more samples, the sf and fs corners, or an open g50 pin.
+
+Review of the full scale
+------------------------
+
+A later review of the build with both modes read the pin tables against the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR33
+     - A 20 V/V full scale of +-50 mV is +-0.5 V a side, past the +-0.4 V a side stated and
+       driven.
+     - moderate
+     - +-40 mV at 20 V/V in both pin tables.
+     - Exists: function bench, +-40 mV.

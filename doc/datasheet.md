@@ -30,7 +30,7 @@ noise gain rises from 21 to 51, so the mode also cuts the differential Miller ca
 1.12 to 0.55 pF: a 0.29 pF part of each side's Miller capacitor is switched across to the other
 side. For a common-mode signal both outputs move together and the capacitance is 1.12 pF in
 either mode, so the common-mode loop keeps its crossover. Nothing switches at the summing
-nodes, where a switch would carry the input chopper's charge. Full scale is +-50 mV at 20 V/V
+nodes, where a switch would carry the input chopper's charge. Full scale is +-40 mV at 20 V/V
 and +-16 mV at 50 V/V, +-0.4 V a side at the outputs in both. The trim codes are found at 20
 V/V and hold at 50 V/V.
 
@@ -56,7 +56,7 @@ V/V and hold at 50 V/V.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | analog input | shunt terminals, common mode 0.8 to 1.0 V, full scale +-50 mV differential at 20 V/V and +-16 mV at 50 V/V |
+| inp, inn | analog input | shunt terminals, common mode 0.8 to 1.0 V, full scale +-40 mV differential at 20 V/V and +-16 mV at 50 V/V |
 | outp, outn | analog output | 20 or 50 x (inp - inn) around vdd/2, after the ripple filter, 3 pF load each |
 | g50 | digital input | gain select: low 20 V/V, high 50 V/V; may be switched with the clock running |
 | clk | digital input | 10 MHz chopping clock, duty 50% +-0.3%; held low, the choppers stay in phase 1 |
@@ -117,6 +117,14 @@ source and gate to source voltages of 0 to 1.95 V in magnitude, with the bulk fo
 source by at most 0.3 V for the nfet and 0.1 V for the pfet. The models, and with them every
 figure in this datasheet, say nothing of a supply above 1.95 V or of a digital pin outside vss
 to vdd.
+
+Within the supply range, the outputs of the clock generator's four long-channel delay stages
+(the L 2.6 um inverters) are still driven beyond both rails on every clock edge, because the
+channel charge of the long devices lands on a small output node that only their drain
+junctions clamp. This takes those devices and the gates of the stages that follow outside the
+models' range and forward-biases the drain junctions, which then inject into the substrate and
+the n-well on each edge. The timing of the clock phases therefore rests on the models outside
+their range. The project's benches judge the phases alone and never read these nodes.
 
 ## Electrical characteristics
 
