@@ -606,7 +606,7 @@ other corners or on more samples, the sf and fs corners, or an open g50 pin.
 Review of the full scale
 ------------------------
 
-A later review of the build with both modes read the pin tables against the benches.
+One finding of the review of the build with both modes concerns the documents alone.
 
 .. list-table::
    :header-rows: 1
@@ -618,8 +618,7 @@ A later review of the build with both modes read the pin tables against the benc
      - Fix
      - Test or run
    * - DR33
-     - A 20 V/V full scale of +-50 mV is +-0.5 V a side, past the +-0.4 V a side stated and
-       driven.
+     - +-50 mV at 20 V/V is +-0.5 V a side, past the +-0.4 V stated and driven.
      - moderate
      - +-40 mV at 20 V/V in both pin tables.
-     - Exists: function bench, +-40 mV.
+     - The function bench drives +-40 mV. No test compares it with the pin table.

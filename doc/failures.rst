@@ -569,11 +569,3 @@ a sample's held offset times the noise gain of 51 put the outputs 0.1 V off that
 script's swing check stopped 2 of 8 samples at slow_cold_high_cm (design review G2,
 schematic). The bench now reads the outputs at rest first and drives the shunt about them.
 It was not run on mismatch samples again after the change.
-
-Full scale at 20 V/V past the benches' swing
---------------------------------------------
-
-The pin tables gave +-50 mV at the shunt at 20 V/V, which is +-0.5 V a side at the outputs,
-while the datasheet's text gave +-0.4 V a side and no bench drives more than +-40 mV (design
-review DR33). The tables had taken the plan's first full scale, which DR33 corrected. Full scale at
-20 V/V is now +-40 mV in both pin tables, +-0.4 V a side as at 50 V/V.

@@ -244,7 +244,7 @@ bias, trim DAC, clock generator and gain select stay schematic with estimated wi
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
-| inp, inn | analog input | shunt terminals, common mode 0.8 to 1.0 V, full scale +-40 mV differential at 20 V/V and +-16 mV at 50 V/V, +-0.4 V a side at the outputs in both |
+| inp, inn | analog input | shunt terminals, common mode 0.8 to 1.0 V, full scale +-40 mV differential at 20 V/V and +-16 mV at 50 V/V |
 | outp, outn | analog output | 20 or 50 x (inp - inn) around vdd/2, after the ripple filter, 3 pF load each |
 | g50 | digital input | gain select, low 20 V/V, high 50 V/V; may be switched with the clock running |
 | clk | digital input | 10 MHz chopping clock, duty 50% +-0.3%; held low, the choppers stay in phase 1 |
