@@ -76,5 +76,7 @@ while index < 3
   end
   let index = index + 1
 end
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

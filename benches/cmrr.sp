@@ -47,5 +47,7 @@ alter @vcm[dc] = 1.0
 op
 let out_diff = v(outp) - v(outn)
 wrdata cmrr_high.txt out_diff
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -67,5 +67,7 @@ alter @etrim[gain] = 1
 op
 let out_diff = v(outp) - v(outn)
 wrdata dac_hot_63.txt out_diff
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -55,5 +55,7 @@ option interp
 save v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.folda) v(xdut.xcore.foldb)
 tran 1n 6.5u
 wrdata function.txt v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.folda) v(xdut.xcore.foldb)
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

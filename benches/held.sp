@@ -43,5 +43,7 @@ set wr_vecnames
 op
 let out_diff = v(outp) - v(outn)
 wrdata held.txt out_diff
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

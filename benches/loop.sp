@@ -194,5 +194,7 @@ let i_re = real(i(vzc))
 let i_im = imag(i(vzc))
 wrdata loop_swing_low_cm_current.txt i_re i_im
 alter @izc[acmag] = 0
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -52,5 +52,7 @@ op
 noise v(outp,outn) vshunt dec 20 1k 100meg
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -66,5 +66,7 @@ ac dec 40 1 1g
 let a_re = real((v(oap) - v(oan)) / (v(sump) - v(sumn)))
 let a_im = imag((v(oap) - v(oan)) / (v(sump) - v(sumn)))
 wrdata ota_ac.txt a_re a_im
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

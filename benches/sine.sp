@@ -64,5 +64,7 @@ option interp
 save v(outp) v(outn) v(sp) v(sn)
 tran 1n 5u
 wrdata sine.txt v(outp) v(outn) v(sp) v(sn)
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

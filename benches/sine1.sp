@@ -48,5 +48,7 @@ option interp
 save v(outp) v(outn) v(sp) v(sn)
 tran 1n 4u
 wrdata sine1.txt v(outp) v(outn) v(sp) v(sn)
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -48,5 +48,7 @@ alterparam ramp=100u
 reset
 tran 50n 130u
 wrdata startup_slow.txt v(outp) v(outn) i(vdd)
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

@@ -54,5 +54,7 @@ option interp
 save v(outp) v(outn)
 tran 1n 4u
 wrdata step.txt v(outp) v(outn)
+* ngspice's own count of its work (iterations and equations), which CI sums
+rusage all
 .endc
 .end

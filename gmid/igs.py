@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from gmid import kit, sweep
+from gmid.kit import WORK_COUNT
 
 # gate step for the central difference that gives gm
 GATE_STEP = 1e-3
@@ -141,6 +142,7 @@ def deck(sizing, header, vdd, cload, includes=(), data="stage"):
         "destroy all",
         "ac dec 200 1e5 1e10",
         f"write {data}_ac.raw",
+        WORK_COUNT,
         ".endc",
         ".end",
     ]

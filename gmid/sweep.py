@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from gmid import kit
+from gmid.kit import WORK_COUNT
 from gmid.table import DEFAULT_ROOT, QUANTITIES, TableError, table_path, write
 
 DEVICES = {
@@ -116,7 +117,7 @@ def deck(devices, lengths, widths, vgs, vds, vsb, header, includes=(), data="run
             lines.append(f"write {data}_{run}.raw")
             lines.append("destroy all")
             run += 1
-    lines += [".endc", ".end"]
+    lines += [WORK_COUNT, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

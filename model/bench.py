@@ -32,6 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gmid.kit import WORK_COUNT
 from measure.ac import bandwidth as measured_bandwidth
 from measure.noise import at_frequency
 from measure.sine import phasors, tone_fit
@@ -294,7 +295,7 @@ class Runner:
     def deck(self, name, circuit, control, added=""):
         return "\n".join([f"thumbtrim model: {name}", self.header, f".include {self.netlist}", self.top,
                           SUPPLIES, self.g50, circuit, added, ".control", "set num_threads=1", "set wr_singlescale",
-                          "set wr_vecnames", control, ".endc", ".end"]) + "\n"
+                          "set wr_vecnames", control, WORK_COUNT, ".endc", ".end"]) + "\n"
 
     def simulate(self, name, circuit, control, added=""):
         """One deck; returns the number of operating points that took the transient fallback."""

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gmid.kit import WORK_COUNT
 from measure.waves import WaveError, figure, peak_to_peak, period_mean, read
 from model.offset import (BITS, CODES, MIDDLE, ModelError, OffsetModel, chopped_model, duty_offset,
                           running_scale, search)
@@ -178,6 +179,7 @@ class Sample:
             control,
             draw_lets,
             f"wrdata {name}_draw.txt {draw_names}",
+            WORK_COUNT,
             ".endc",
             ".end",
         ])
