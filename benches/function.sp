@@ -5,10 +5,11 @@ thumbtrim function: full-scale shunt steps, -40, 0, +40 mV at 20 V/V and -16, 0,
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* shunt around the common mode, 10 mohm, then the 100 ohm lines
+* shunt around the common mode, 10 mohm, then the 100 ohm lines; each level lasts 1.4 us, since
+* a full-scale step settles within 0.002% of gain by 1 us at every corner (CI's cost, section The benches' lengths)
 vcm cm 0 {vcm}
-vshp shp cm pwl(0 {-0.4/gain} 2.5u {-0.4/gain} 2.502u 0 4.5u 0 4.502u {0.4/gain})
-vshn cm shn pwl(0 {-0.4/gain} 2.5u {-0.4/gain} 2.502u 0 4.5u 0 4.502u {0.4/gain})
+vshp shp cm pwl(0 {-0.4/gain} 1.4u {-0.4/gain} 1.402u 0 2.8u 0 2.802u {0.4/gain})
+vshn cm shn pwl(0 {-0.4/gain} 1.4u {-0.4/gain} 1.402u 0 2.8u 0 2.802u {0.4/gain})
 rshp shp sp 5m
 rshn shn sn 5m
 rlinep sp inp 100
@@ -47,13 +48,15 @@ xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rt
 cloadp outp 0 3p
 cloadn outn 0 3p
 
+* KLU: the same figures in less time for transients
+.option klu
 .control
 echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
 option interp
 save v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.folda) v(xdut.xcore.foldb)
-tran 1n 6.5u
+tran 1n 4.2u
 wrdata function.txt v(outp) v(outn) v(sp) v(sn) i(vdd) v(xdut.xcore.folda) v(xdut.xcore.foldb)
 * ngspice's own count of its work (iterations and equations), which CI sums
 rusage all

@@ -34,20 +34,22 @@ rr3 rtrim3 0 1k
 rr4 rtrim4 0 1k
 rr5 t5 rtrim5 1k
 
-* g50 high at 2 us and low again at 5 us, 1 ns edges through 1 kohm, away from the clock's edges
-vg50 g50s 0 pwl(0 0 2.01u 0 2.011u {vdd} 5.01u {vdd} 5.011u 0)
+* g50 high at 1 us and low again at 3 us, 1 ns edges through 1 kohm, away from the clock's edges
+vg50 g50s 0 pwl(0 0 1.01u 0 1.011u {vdd} 3.01u {vdd} 3.011u 0)
 rg50 g50s g50 1k
 
 xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rtrim1 rtrim2 rtrim3 rtrim4 rtrim5 g50 thumbtrim
 cloadp outp 0 3p
 cloadn outn 0 3p
 
+* KLU: the same figures in less time for transients
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 option interp
 save v(outp) v(outn) v(sp) v(sn)
-tran 1n 8u
+tran 1n 5u
 wrdata gain_switch.txt v(outp) v(outn) v(sp) v(sn)
 * ngspice's own count of its work (iterations and equations), which CI sums
 rusage all

@@ -38,6 +38,8 @@ xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rt
 cloadp outp 0 3p
 cloadn outn 0 3p
 
+* KLU: the same figures in less time for transients
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

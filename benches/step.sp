@@ -6,8 +6,8 @@ vss vss 0 0
 
 * shunt around the common mode, 10 mohm, then the 100 ohm lines
 vcm cm 0 {vcm}
-vshp shp cm pwl(0 0 1.5u 0 1.501u {0.4/gain})
-vshn cm shn pwl(0 0 1.5u 0 1.501u {0.4/gain})
+vshp shp cm pwl(0 0 1u 0 1.001u {0.4/gain})
+vshn cm shn pwl(0 0 1u 0 1.001u {0.4/gain})
 rshp shp sp 5m
 rshn shn sn 5m
 rlinep sp inp 100
@@ -46,13 +46,15 @@ xdut vdd vss inp inn outp outn clk trim0 trim1 trim2 trim3 trim4 trim5 rtrim0 rt
 cloadp outp 0 3p
 cloadn outn 0 3p
 
+* KLU: the same figures in less time for transients
+.option klu
 .control
 echo "gain $&gain" > gain.txt
 set wr_singlescale
 set wr_vecnames
 option interp
 save v(outp) v(outn)
-tran 1n 4u
+tran 1n 3u
 wrdata step.txt v(outp) v(outn)
 * ngspice's own count of its work (iterations and equations), which CI sums
 rusage all

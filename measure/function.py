@@ -8,9 +8,9 @@ from measure.waves import WaveError, figure, mode_gain, period_mean, read, run, 
 
 PERIOD = 100e-9
 
-# averaging windows of the shunt levels, the last 10 periods of each
-LEVELS = {"negative": 1.5e-6, "zero": 3.5e-6, "positive": 5.5e-6}
-COUNT = 10
+# averaging windows of the shunt levels, the last 4 periods of each, 1 us after its step
+LEVELS = {"negative": 1.0e-6, "zero": 2.4e-6, "positive": 3.8e-6}
+COUNT = 4
 
 
 def levels(data):

@@ -6,11 +6,12 @@ from measure.step import settling_time
 from measure.waves import GAINS, WaveError, figure, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
-COUNT = 10
-RISE_AT = 2.01e-6
-FALL_AT = 5.01e-6
-# each level over the last 10 periods before the next edge, or before the end
-WINDOWS = {"before": 1.0e-6, "high": 4.0e-6, "after": 7.0e-6}
+COUNT = 4
+RISE_AT = 1.01e-6
+FALL_AT = 3.01e-6
+# each level over the last 4 periods before the next edge, or before the end, 1.59 us after its
+# edge (CI's cost, section The benches' lengths)
+WINDOWS = {"before": 0.6e-6, "high": 2.6e-6, "after": 4.6e-6}
 GAIN_OF = {"before": GAINS[0], "high": GAINS[1], "after": GAINS[0]}
 
 

@@ -1,4 +1,7 @@
-"""Running gain at 1 MHz from one sine, over three whole periods after the first microsecond."""
+"""Running gain at 1 MHz from one sine, over two whole periods from 0.6 us.
+
+From the start at rest, the gain over these periods is within 0.0005 dB and 0.04 degrees of the
+gain over three periods from 1 us at every corner (CI's cost, section The benches' lengths)."""
 
 import numpy as np
 
@@ -6,8 +9,8 @@ from measure.sine import phasors
 from measure.waves import figure, read, run, run_dir
 
 TONE = 1e6
-WINDOW_START = 1.0e-6
-WINDOW = 3.0e-6
+WINDOW_START = 0.6e-6
+WINDOW = 2.0e-6
 GAIN = 20.0
 
 

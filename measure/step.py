@@ -5,12 +5,13 @@ import numpy as np
 from measure.waves import WaveError, figure, mode_gain, period_mean, read, run, run_dir
 
 PERIOD = 100e-9
-STEP_AT = 1.5e-6
+STEP_AT = 1.0e-6
 BAND = 0.01
-# final value over the last 10 periods, initial over the 10 before the step
-FINAL_AT = 3.0e-6
-INITIAL_AT = 0.5e-6
-COUNT = 10
+# final value over the last 4 periods, 1.6 us after the step, initial over the 4 before it
+# (CI's cost, section The benches' lengths)
+FINAL_AT = 2.6e-6
+INITIAL_AT = 0.6e-6
+COUNT = 4
 MIN_STEP = 0.1
 
 

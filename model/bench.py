@@ -354,7 +354,8 @@ def main():
     start.write_text(nodeset((runner.folder / "macro_nodes.txt").read_text()))
     if runner.simulate("macro_newton", MACRO_HELD, NEWTON_CONTROL, f".include {start}"):
         raise BenchError("the held macro still took the transient fallback when started from its own node voltages")
-    runner.simulate("running", running_circuit(corner.vdd, TONE_OUTPUT / gain), RUNNING_CONTROL)
+    # KLU for the transient alone, since it breaks .noise
+    runner.simulate("running", running_circuit(corner.vdd, TONE_OUTPUT / gain), RUNNING_CONTROL, ".option klu")
     runs = runner.folder
     cell_text = (ROOT / "cells" / "thumbtrim_open.spice").read_text()
 

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z_0-9]+)=([-+0-9.eE]+|nan|inf)\s*$")
-LIMITS = {"offset_uv": 150, "offset_duty_uv": 150, "ripple_mvpp": 10, "offset_g50_uv": 150,
+LIMITS = {"offset_uv": 150, "offset_duty_model_uv": 150, "ripple_mvpp": 10, "offset_g50_uv": 150,
           "offset_duty_g50_model_uv": 150, "ripple_g50_mvpp": 10}
 
 
@@ -119,7 +119,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--about", help="which circuits and benches the runs used")
     parser.add_argument("--bench", default="trim")
-    parser.add_argument("--columns", default="code,ripple_code,offset_untrimmed_uv,offset_uv,offset_duty_uv,"
+    parser.add_argument("--columns", default="code,ripple_code,offset_untrimmed_uv,offset_uv,offset_duty_model_uv,"
                         "chopped_untrimmed_uv,chopped_residual_uv,ripple_mvpp,dac_range_uv,"
                         "ripple_dac_step_uv,dnl_worst_steps,offset_g50_uv,offset_duty_g50_model_uv,"
                         "ripple_g50_mvpp,transients")

@@ -64,8 +64,8 @@ def test_peak_to_peak():
 # function
 
 def levels_data(gain, offset=0.0):
-    time = np.linspace(0, 6.5e-6, 26001)
-    shunt = np.where(time < 2.5e-6, -0.04, np.where(time < 4.5e-6, 0.0, 0.04))
+    time = np.linspace(0, 4.2e-6, 16801)
+    shunt = np.where(time < 1.4e-6, -0.04, np.where(time < 2.8e-6, 0.0, 0.04))
     output = gain * shunt + offset + 2e-3 * np.sin(2 * np.pi * 10e6 * time)
     return {"time": time, "v(outp)": 0.9 + output / 2, "v(outn)": 0.9 - output / 2,
             "v(sp)": 0.9 + shunt / 2, "v(sn)": 0.9 - shunt / 2, "i(vdd)": np.full_like(time, -4.2e-4)}
@@ -362,14 +362,14 @@ def test_gain_error_against_either_gain():
 
 # gain switching
 
-def switching_run(rise_tau=0.2e-6, fall_tau=0.3e-6, shunt=0.012, common=0.9, bump=0.0):
-    time = np.arange(0, 8e-6 + 1e-10, 1e-9)
+def switching_run(rise_tau=0.15e-6, fall_tau=0.2e-6, shunt=0.012, common=0.9, bump=0.0):
+    time = np.arange(0, 5e-6 + 1e-10, 1e-9)
     output = np.full_like(time, 20 * shunt)
     after_rise = (time >= gain_switch.RISE_AT) & (time < gain_switch.FALL_AT)
     output[after_rise] = 50 * shunt - 30 * shunt * np.exp(-(time[after_rise] - gain_switch.RISE_AT) / rise_tau)
     after_fall = time >= gain_switch.FALL_AT
     output[after_fall] = 20 * shunt + 30 * shunt * np.exp(-(time[after_fall] - gain_switch.FALL_AT) / fall_tau)
-    cm = np.full_like(time, common) + bump * np.exp(-((time - 2.2e-6) / 50e-9) ** 2)
+    cm = np.full_like(time, common) + bump * np.exp(-((time - 1.2e-6) / 50e-9) ** 2)
     return time, output, np.full_like(time, shunt), cm
 
 
@@ -377,15 +377,15 @@ def test_gain_switch_settling_each_edge():
     time, output, shunt, _ = switching_run()
     result = gain_switch.levels(time, output, shunt)
     worst, rise, fall = gain_switch.settling(time, output, result)
-    # 1% of an exponential step after ln(100) time constants; the fall's final value, taken 2 us
-    # after its edge, still carries 0.1% of the step
-    assert rise == pytest.approx(0.2e-6 * math.log(100), abs=2e-9)
-    assert fall == pytest.approx(0.3e-6 * math.log(100), rel=0.01)
+    # 1% of an exponential step after ln(100) time constants; the fall's final value, taken 1.59 us
+    # after its edge, still carries 0.04% of the step
+    assert rise == pytest.approx(0.15e-6 * math.log(100), abs=2e-9)
+    assert fall == pytest.approx(0.2e-6 * math.log(100), rel=0.01)
     assert worst == fall
-    time, output, shunt, _ = switching_run(rise_tau=0.3e-6, fall_tau=0.2e-6)
+    time, output, shunt, _ = switching_run(rise_tau=0.2e-6, fall_tau=0.15e-6)
     worst, rise, fall = gain_switch.settling(time, output, gain_switch.levels(time, output, shunt))
     assert worst == rise
-    time, output, shunt, _ = switching_run(rise_tau=0.1e-6, fall_tau=0.1e-6)
+    time, output, shunt, _ = switching_run(rise_tau=0.05e-6, fall_tau=0.05e-6)
     assert gain_switch.gain_error_pct(gain_switch.levels(time, output, shunt)) == pytest.approx(0, abs=1e-6)
 
 

@@ -25,9 +25,11 @@ from runner.deck import (GAINS, RIPPLE_PINS, OFFSET_PINS, BenchError, Condition,
 GAIN = GAINS[0]
 
 PERIOD = 100e-9
-RUN_TIME = 2.0e-6
-WINDOW_START = 1.0e-6
-COUNT = 10
+# from the held start, two whole periods from 0.75 us give the offset of ten from 1 us within
+# 0.75 uV at every corner (CI's cost, section The benches' lengths)
+RUN_TIME = 0.95e-6
+WINDOW_START = 0.75e-6
+COUNT = 2
 DUTY_TOLERANCE = 0.003
 FIRST_SCALE = 1.5
 LEVER = 8
@@ -369,30 +371,36 @@ def main(argv=None):
         figure("residual_half_steps", abs(offset) / (0.5 * abs(corner_model.step())))
         figure("transients", sample.transients)
         return
+    # the duty cases in both modes from the model's duty term, with the 20 V/V running scale and
+    # the chopped offset held at the corner; the check runs them on transistors too
+    duties = {label: 0.5 + sign * DUTY_TOLERANCE for label, sign in (("high", 1), ("low", -1))}
+    duty_model = {label: duty_offset(offset, scale, final.chopped, duty) for label, duty in duties.items()}
     if args.check_untrimmed:
         # the zero-current point 31.5 lies midway between codes 31 and 32
         below, _ = sample.running("check_31", corner, MIDDLE - 1, ripple_code)
         above, _ = sample.running("check_32", corner, MIDDLE, ripple_code)
         direct = (below + above) / 2
+        duty_runs = {label: sample.running(f"check_duty_{label}", corner, code, ripple_code, duty)[0]
+                     for label, duty in duties.items()}
         if mismatch:
             sample.check_draws()
         print(f"trim: untrimmed at the corner {untrimmed * 1e6:.1f} uV from the final run, "
               f"{direct * 1e6:.1f} uV from codes 31 and 32")
+        for label, duty in duties.items():
+            print(f"trim: duty {100 * duty:.1f}%, offset {duty_runs[label] * 1e6:.1f} uV running, model "
+                  f"{duty_model[label] * 1e6:.1f} uV from the final run and the chopped offset held at the corner")
         figure("offset_untrimmed_uv", abs(untrimmed) * 1e6)
         figure("untrimmed_direct_uv", abs(direct) * 1e6)
         figure("untrimmed_error_uv", abs(untrimmed - direct) * 1e6)
+        figure("offset_duty_uv", max(abs(value) for value in duty_runs.values()) * 1e6)
+        figure("duty_model_error_uv", max(abs(duty_model[label] - duty_runs[label]) for label in duties) * 1e6)
         figure("transients", sample.transients)
         return
-    duties = {label: 0.5 + sign * DUTY_TOLERANCE for label, sign in (("high", 1), ("low", -1))}
-    duty_offsets = {label: sample.running(f"final_duty_{label}", corner, code, ripple_code, duty)[0]
-                    for label, duty in duties.items()}
     for label, duty in duties.items():
-        predicted = duty_offset(offset, scale, final.chopped, duty)
-        print(f"trim: duty {100 * duty:.1f}%, offset {duty_offsets[label] * 1e6:.1f} uV, model "
-              f"{predicted * 1e6:.1f} uV from the final run and the chopped offset held at the corner")
+        print(f"trim: duty {100 * duty:.1f}%, model {duty_model[label] * 1e6:.1f} uV from the final run and "
+              f"the chopped offset held at the corner")
 
-    # 50 V/V with the codes found at 20 V/V: one final run, and the duty cases from the model's
-    # duty term with the 20 V/V running scale and the chopped offset held at the corner
+    # 50 V/V with the codes found at 20 V/V: one final run, and the duty cases from the model
     offset_high, ripple_high = sample.running("final_g50", corner, code, ripple_code, mode=1)
     duty_high = {label: duty_offset(offset_high, scale, final.chopped, duty) for label, duty in duties.items()}
     print(f"trim: 50 V/V, offset {offset_high * 1e6:.1f} uV and ripple {ripple_high * 1e3:.2f} mV pp with codes "
@@ -407,7 +415,7 @@ def main(argv=None):
     figure("offset_uv", abs(offset) * 1e6)
     figure("offset_untrimmed_uv", abs(untrimmed) * 1e6)
     figure("ripple_mvpp", ripple * 1e3)
-    figure("offset_duty_uv", max(abs(value) for value in duty_offsets.values()) * 1e6)
+    figure("offset_duty_model_uv", max(abs(value) for value in duty_model.values()) * 1e6)
     figure("offset_g50_uv", abs(offset_high) * 1e6)
     figure("offset_g50_signed_uv", offset_high * 1e6)
     figure("ripple_g50_mvpp", ripple_high * 1e3)
