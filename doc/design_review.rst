@@ -9,7 +9,8 @@ findings of the review of the running-mode change that followed from them, and C
 the findings of the review of the common-mode feedback change that the yield run on the
 extracted ota led to, DR26 to DR30 the findings of the review of the plan's ripple trim and
 second gain, RT1 to RT5 those of the review of the ripple trim as built, G1 to G5 those of the
-review of the 50 V/V mode, and DR33 that of the review of the full scale. Each row gives the failing case, its severity, the fix or the reason for none,
+review of the 50 V/V mode, DR33 that of the review of the full scale, and DR31 that of the
+review of CI's cost. Each row gives the failing case, its severity, the fix or the reason for none,
 and the test or run that covers it, with whether that test exists yet. Benches and rows are
 those of signoff/thumbtrim.toml. Every figure is from a schematic simulation, made before the
 ota was drawn, unless its row says otherwise, and "the signoff run" is the run of
@@ -622,3 +623,25 @@ One finding of the review of the build with both modes concerns the documents al
      - moderate
      - +-40 mV at 20 V/V in both pin tables.
      - The function bench drives +-40 mV. No test compares it with the pin table.
+
+Review of CI's cost
+-------------------
+
+One finding of the review of the build with both modes concerns CI's gate. The bench repairs
+that the plan puts beside it (DR34 and DR35) are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR31
+     - CI took 342.7 CPU minutes on a 2.0 GHz Xeon against a 200-minute gate that assumed one
+       machine speed.
+     - serious
+     - A gate on ngspice's count of work at 60% of a0e9e06's; shorter runs.
+     - .ci/run of commit 30d01ee: 7.87 against 8.4, 115.6 CPU minutes (CI's cost).

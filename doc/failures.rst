@@ -569,3 +569,23 @@ a sample's held offset times the noise gain of 51 put the outputs 0.1 V off that
 script's swing check stopped 2 of 8 samples at slow_cold_high_cm (design review G2,
 schematic). The bench now reads the outputs at rest first and drives the shunt about them.
 It was not run on mismatch samples again after the change.
+
+CI over its CPU gate on slower machines
+---------------------------------------
+
+.ci/run held the whole of CI to 200 CPU minutes. The review's run of commit a0e9e06 on a
+2.0 GHz Xeon took 342.7, the project's CI took 230.0 on commit 550e028, and a clean clone of
+550e028 took 250.8 on this project's 8-core AMD EPYC, each with the same circuits and benches.
+The gate counted seconds, which change with the machine, and the trim bench took 58% of
+ngspice's work, most of it in six running transients of 2 us a sample. CI now counts ngspice's own iterations
+times equations and holds them to 60% of a0e9e06's work (CI's cost, section The count), and the
+running transients are as long as the figures need.
+
+KLU with the trim bench's nodesets
+----------------------------------
+
+With `.option klu` in the trim bench's decks, ngspice stopped every deck that includes the
+starting point's nodeset: "KLU mode cannot create a new element" for a .nodeset, then "incomplete
+or empty netlist" (the test of the starting point, typical, schematic). The trim bench's decks
+stay on ngspice's default solver; KLU serves the benches' transients and the model bench's
+running transient, which take no nodeset.

@@ -52,36 +52,36 @@ def trim(folder):
     return f"trim: {len(errors)} running transients, offset within {worst[0]:.2f} uV ({worst[1]})"
 
 
+def worst(folder, bench, name, names, change):
+    """The largest change(time, output, shunt) over a bench's runs, with the run it came from."""
+    return max((change(*waves(path, names)), path.parent.name) for path in files(folder, bench, name))
+
+
 def function(folder):
     """Gain over 4 periods 1 us after each level's start against 10 periods 1 us after it."""
-    changes = []
-    for path in files(folder, "function", "function.txt"):
-        time, output, shunt = waves(path, SHUNT)
-
+    def change(time, output, shunt):
         def gain(starts, count):
             (out_neg, in_neg), (out_pos, in_pos) = [(period_mean(time, output, start, PERIOD, count),
                                                      period_mean(time, shunt, start, PERIOD, count))
                                                     for start in starts]
             return (out_pos - out_neg) / (in_pos - in_neg)
+        return 100 * abs(gain((1.0e-6, 5.5e-6), 4) / gain((1.5e-6, 5.5e-6), 10) - 1)
 
-        long, short = gain((1.5e-6, 5.5e-6), 10), gain((1.0e-6, 5.5e-6), 4)
-        changes.append((100 * abs(short / long - 1), path.parent.name))
-    worst = max(changes)
-    return f"function: {len(changes)} runs, gain within {worst[0]:.4f}% ({worst[1]})"
+    value, run = worst(folder, "function", "function.txt", SHUNT, change)
+    return f"function: gain within {value:.4f}% ({run})"
 
 
 def settling(folder):
     """Settling with the levels over 4 periods (initial from 0.6 us, final 1.6 us after the step)."""
-    changes = []
-    for path in files(folder, "step", "step.txt"):
-        time, output, _ = waves(path, OUTPUTS)
+    def change(time, output, _):
         long = step.settling_time(time, output, 1.5e-6, period_mean(time, output, 0.5e-6, PERIOD, 10),
                                   period_mean(time, output, 3.0e-6, PERIOD, 10), settled_by=3.0e-6)
         short = step.settling_time(time, output, 1.5e-6, period_mean(time, output, 0.6e-6, PERIOD, 4),
                                    period_mean(time, output, 3.1e-6, PERIOD, 4), settled_by=3.1e-6)
-        changes.append((abs(short - long) * 1e9, path.parent.name))
-    worst = max(changes)
-    return f"step: {len(changes)} runs, settling within {worst[0]:.1f} ns ({worst[1]})"
+        return abs(short - long) * 1e9
+
+    value, run = worst(folder, "step", "step.txt", OUTPUTS, change)
+    return f"step: settling within {value:.1f} ns ({run})"
 
 
 def switching(folder):

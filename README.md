@@ -133,9 +133,19 @@ time is not CI's. Run alone, `signoff run signoff/thumbtrim.toml` on commit 1ebb
 circuits and benches, before the model took the on gain switch into one string; its model bench
 stopped at slow_cold_high_cm at 20 V/V on the switch's negative reading) took 154.0 CPU minutes
 (user and system time), of which the benches took 152.8 and the trim bench 98.0 over its 32
-samples (six running transients, one of them at 50 V/V, and three held decks a sample). .ci/run
-adds the tests and the gm/ID tables and fails above 200 CPU minutes, which keeps a 2-core run
-inside CI's 120-minute limit.
+samples (six running transients, one of them at 50 V/V, and three held decks a sample).
+
+CI's gate is a count of work, not of seconds (CI's cost). Every deck ends with ngspice's own
+count (rusage all), and .ci/run sums total iterations times circuit equations over the gm/ID
+tables and both signoff runs and fails above 8.4 (in units of 1e9), 60% of the work of commit
+a0e9e06's runs, so its verdict is the same on any machine. It prints the CPU minutes and the
+processor beside it. On a clean clone of commit 30d01ee, on this project's 8 cores of an AMD
+EPYC, the work was 7.87 and .ci/run took 115.6 CPU minutes and 18 minutes of wall time, where
+commit 550e028 took 250.8 CPU minutes there: the trim bench runs four running transients of
+0.95 us a sample instead of six of 2 us, and takes its 20 V/V duty cases from the model's duty
+term; the function, step, gain-switch and 1 MHz sine runs are shorter; and the transient benches
+use ngspice's KLU solver. Against the run before, the trimmed offsets moved by at most 0.73 uV,
+the duty cases by 1.8 uV and the gain error by 0.002 points, with the same codes everywhere.
 
 Outside CI, make yield ran the trim bench on mismatch samples 1 to 24 at slow_cold,
 slow_cold_high_cm and fast_hot (commit 6e8227a's circuits and trim bench, doc/yield.rst). Every
@@ -254,8 +264,10 @@ bias, trim DAC, clock generator and gain select stay schematic with estimated wi
 The clock duty tolerance matters because a chopped offset Vc leaves Vc x (1 - 2D) after
 demodulation at a duty D (the clock is high in the phase whose held output is Vu - Vc). The
 ripple trim leaves Vc within about 0.2 mV, so 50 +-0.3% moves the offset by about 2 uV, and a
-divide-by-two flip-flop meets it. The trim bench repeats its final run at 50.3% and 49.7% duty
-(row offset_duty).
+divide-by-two flip-flop meets it. The trim bench takes the offset at 50.3% and 49.7% duty from
+the final run and the model's duty term (row offset_duty), and the trim_check bench runs both duties
+on transistors at fast_hot on two samples against that term (row duty_model_check, at most 10
+uV).
 
 ## Blocks
 
@@ -292,7 +304,8 @@ The tests:
 `make sizing` prints every block's sizes from the gm/ID tables, `make layout` draws the ota,
 `make blocks` runs the block benches at the four corners, and `make signoff` runs every
 sign-off row of both configurations. `.ci/run` installs
-what it uses and runs all of it, and prints the CPU time of each bench and of the whole run.
+what it uses and runs all of it, prints the CPU time of each bench and of the whole run, and
+fails when ngspice's count of work passes its limit.
 
 Records too long for CI are make targets whose results, failures included, are written to
 doc/ with the commands that made them:

@@ -337,11 +337,14 @@ none over 150 uV and none at an end code.
 The clock is high in the phase of V2, so at a duty D the chopped offset Vc left by the ripple
 trim adds (1 - 2D) times the running scale times Vc to the running offset. With Vc at most
 about 0.2 mV and a running scale near 1.3, a duty of 50 +-0.3% moves the offset by about 2 uV.
-A divide-by-two flip-flop ahead of the macro meets that tolerance. The trim bench repeats its
-final run at 50.3 and 49.7% duty and logs the model's figure beside each. The worse of the two
-was at most 58 uV over the run's samples (slow_cold), within 2.6 uV of the 50% figure on every
-sample. At 50 V/V the duty cases are the 50 V/V run's offset with the model's duty term added,
-at most 46 uV.
+A divide-by-two flip-flop ahead of the macro meets that tolerance. In the run that the tables
+name, the trim bench repeated its final run at 50.3 and 49.7% duty on transistors. The worse of
+the two was at most 58 uV over the run's samples (slow_cold), within 2.6 uV of the 50% figure on
+every sample. At 50 V/V the duty cases are the 50 V/V run's offset with the model's duty term
+added, at most 46 uV. The trim bench now takes the 20 V/V duty cases from the model's duty term
+too: over the 64 transistor cases of the CI run of commit 550e028 the term was within 1.8 uV of
+them, and the row duty_model_check runs both duties on transistors at fast_hot on two samples,
+at most 10 uV (CI's cost, section The benches' lengths).
 
 ## Noise
 
