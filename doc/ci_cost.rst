@@ -64,7 +64,8 @@ The trim bench takes its 20 V/V duty cases from the model's duty term, offset + 
 the running scale times the chopped offset held at the corner, as it did at 50 V/V. In the same
 run the term was within 1.8 uV of the transistor runs at 50.3 and 49.7% duty over all 64 cases
 (rms 0.49 uV). The row duty_model_check runs both duties on transistors at fast_hot on two
-samples, at most 10 uV.
+samples, at most 10 uV. It adds two running transients to each of trim_check's two samples, and
+trim_check's work still fell from 0.42 to 0.29 (The run after).
 
 The sine bench keeps its length: a window from 0.6 us moved the running bandwidth at slow_cold
 by 0.2%, toward its row. The model bench keeps its length too. The trim bench still runs two

@@ -23,8 +23,8 @@ set ngbehavior=hsa
 """
 
 
-# the last line of every control section of the decks that CI runs: ngspice's own count of its work (total iterations and
-# circuit equations), which CI sums over its runs (measure.work)
+# the last line of every control section of the decks that CI runs: ngspice's own count of its
+# work (total iterations and circuit equations), which CI sums over its runs (measure.work)
 WORK_COUNT = "rusage all"
 
 

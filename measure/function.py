@@ -13,15 +13,12 @@ LEVELS = {"negative": 1.0e-6, "zero": 2.4e-6, "positive": 3.8e-6}
 COUNT = 4
 
 
-def levels(data):
+def levels(data, starts=LEVELS, count=COUNT):
     time = data["time"]
-    result = {}
-    for name, start in LEVELS.items():
-        output = data["v(outp)"] - data["v(outn)"]
-        shunt = data["v(sp)"] - data["v(sn)"]
-        result[name] = (period_mean(time, output, start, PERIOD, COUNT),
-                        period_mean(time, shunt, start, PERIOD, COUNT))
-    return result
+    output = data["v(outp)"] - data["v(outn)"]
+    shunt = data["v(sp)"] - data["v(sn)"]
+    return {name: (period_mean(time, output, start, PERIOD, count), period_mean(time, shunt, start, PERIOD, count))
+            for name, start in starts.items()}
 
 
 def gain(result):

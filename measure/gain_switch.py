@@ -15,11 +15,11 @@ WINDOWS = {"before": 0.6e-6, "high": 2.6e-6, "after": 4.6e-6}
 GAIN_OF = {"before": GAINS[0], "high": GAINS[1], "after": GAINS[0]}
 
 
-def levels(time, output, shunt):
+def levels(time, output, shunt, windows=WINDOWS, count=COUNT):
     result = {}
-    for name, start in WINDOWS.items():
-        result[name] = (period_mean(time, output, start, PERIOD, COUNT),
-                        period_mean(time, shunt, start, PERIOD, COUNT))
+    for name, start in windows.items():
+        result[name] = (period_mean(time, output, start, PERIOD, count),
+                        period_mean(time, shunt, start, PERIOD, count))
     return result
 
 
@@ -32,18 +32,18 @@ def gain_error_pct(result):
     return max(errors)
 
 
-def settling(time, output, result):
+def settling(time, output, result, rise_at=RISE_AT, fall_at=FALL_AT, windows=WINDOWS):
     """Worse settling of the two edges, each to 1% of its own step."""
-    first = time < FALL_AT
-    rise = settling_time(time[first], output[first], RISE_AT, result["before"][0], result["high"][0],
-                         settled_by=WINDOWS["high"])
-    fall = settling_time(time, output, FALL_AT, result["high"][0], result["after"][0], settled_by=WINDOWS["after"])
+    first = time < fall_at
+    rise = settling_time(time[first], output[first], rise_at, result["before"][0], result["high"][0],
+                         settled_by=windows["high"])
+    fall = settling_time(time, output, fall_at, result["high"][0], result["after"][0], settled_by=windows["after"])
     return max(rise, fall), rise, fall
 
 
-def common_mode_excursion(time, common, start=RISE_AT):
+def common_mode_excursion(time, common, start=RISE_AT, windows=WINDOWS, count=COUNT):
     """Largest distance of the output common mode from its settled value after the first edge."""
-    settled = period_mean(time, common, WINDOWS["after"], PERIOD, COUNT)
+    settled = period_mean(time, common, windows["after"], PERIOD, count)
     after = time >= start
     if np.count_nonzero(after) < 4:
         raise WaveError("too few points after the first edge")

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import function as measure_function
 from measure import gain_switch, step
 from measure.sine import phasors
 from measure.waves import WaveError, period_mean, read
@@ -53,19 +54,18 @@ def trim(folder):
 
 
 def worst(folder, bench, name, names, change):
-    """The largest change(time, output, shunt) over a bench's runs, with the run it came from."""
-    return max((change(*waves(path, names)), path.parent.name) for path in files(folder, bench, name))
+    """The largest change(data) over a bench's runs, with the run it came from."""
+    return max((change(read(path, names)), path.parent.name) for path in files(folder, bench, name))
 
 
 def function(folder):
     """Gain over 4 periods 1 us after each level's start against 10 periods 1 us after it."""
-    def change(time, output, shunt):
-        def gain(starts, count):
-            (out_neg, in_neg), (out_pos, in_pos) = [(period_mean(time, output, start, PERIOD, count),
-                                                     period_mean(time, shunt, start, PERIOD, count))
-                                                    for start in starts]
-            return (out_pos - out_neg) / (in_pos - in_neg)
-        return 100 * abs(gain((1.0e-6, 5.5e-6), 4) / gain((1.5e-6, 5.5e-6), 10) - 1)
+    def change(data):
+        long = measure_function.gain(measure_function.levels(
+            data, {"negative": 1.5e-6, "zero": 3.5e-6, "positive": 5.5e-6}, 10))
+        short = measure_function.gain(measure_function.levels(
+            data, {"negative": 1.0e-6, "zero": 3.5e-6, "positive": 5.5e-6}, 4))
+        return 100 * abs(short / long - 1)
 
     value, run = worst(folder, "function", "function.txt", SHUNT, change)
     return f"function: gain within {value:.4f}% ({run})"
@@ -73,7 +73,8 @@ def function(folder):
 
 def settling(folder):
     """Settling with the levels over 4 periods (initial from 0.6 us, final 1.6 us after the step)."""
-    def change(time, output, _):
+    def change(data):
+        time, output = data["time"], data["v(outp)"] - data["v(outn)"]
         long = step.settling_time(time, output, 1.5e-6, period_mean(time, output, 0.5e-6, PERIOD, 10),
                                   period_mean(time, output, 3.0e-6, PERIOD, 10), settled_by=3.0e-6)
         short = step.settling_time(time, output, 1.5e-6, period_mean(time, output, 0.6e-6, PERIOD, 4),
@@ -94,20 +95,13 @@ def switching(folder):
         shunt = data["v(sp)"] - data["v(sn)"]
         common = (data["v(outp)"] + data["v(outn)"]) / 2
         figures = []
-        for windows, count in (((1.0e-6, 4.0e-6, 7.0e-6), 10), ((0.6e-6, 3.6e-6, 6.6e-6), 4)):
-            levels = {name: (period_mean(time, output, start, PERIOD, count),
-                             period_mean(time, shunt, start, PERIOD, count))
-                      for name, start in zip(("before", "high", "after"), windows)}
-            first = time < 5.01e-6
-            rise = step.settling_time(time[first], output[first], 2.01e-6, levels["before"][0], levels["high"][0],
-                                      settled_by=windows[1])
-            fall = step.settling_time(time, output, 5.01e-6, levels["high"][0], levels["after"][0],
-                                      settled_by=windows[2])
-            settled = period_mean(time, common, windows[2], PERIOD, count)
-            after = time >= 2.01e-6
-            figures.append((max(abs(levels[name][0] / levels[name][1] / gain_switch.GAIN_OF[name] - 1)
-                                for name in levels) * 100,
-                            max(rise, fall) * 1e6, float(np.max(np.abs(common[after] - settled))) * 1e3))
+        # the earlier run's edges at 2.01 and 5.01 us
+        for windows, count in (({"before": 1.0e-6, "high": 4.0e-6, "after": 7.0e-6}, 10),
+                               ({"before": 0.6e-6, "high": 3.6e-6, "after": 6.6e-6}, 4)):
+            levels = gain_switch.levels(time, output, shunt, windows, count)
+            settle = gain_switch.settling(time, output, levels, 2.01e-6, 5.01e-6, windows)[0]
+            move = gain_switch.common_mode_excursion(time, common, 2.01e-6, windows, count)
+            figures.append((gain_switch.gain_error_pct(levels), settle * 1e6, move * 1e3))
         (error0, settle0, move0), (error1, settle1, move1) = figures
         lines.append(f"gain switch {path.parent.name}: gain error {error0:.4f} and {error1:.4f}%, settling "
                      f"{settle0:.4f} and {settle1:.4f} us, common-mode move {move0:.3f} and {move1:.3f} mV")

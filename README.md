@@ -144,8 +144,9 @@ EPYC, the work was 7.87 and .ci/run took 115.6 CPU minutes and 18 minutes of wal
 commit 550e028 took 250.8 CPU minutes there: the trim bench runs four running transients of
 0.95 us a sample instead of six of 2 us, and takes its 20 V/V duty cases from the model's duty
 term; the function, step, gain-switch and 1 MHz sine runs are shorter; and the transient benches
-use ngspice's KLU solver. Against the run before, the trimmed offsets moved by at most 0.73 uV,
-the duty cases by 1.8 uV and the gain error by 0.002 points, with the same codes everywhere.
+use ngspice's KLU solver. Against the run before (both with the ota extracted), the trimmed
+offsets moved by at most 0.73 uV, the duty cases by 1.8 uV and the gain error by 0.002 points,
+with the same codes everywhere.
 
 Outside CI, make yield ran the trim bench on mismatch samples 1 to 24 at slow_cold,
 slow_cold_high_cm and fast_hot (commit 6e8227a's circuits and trim bench, doc/yield.rst). Every

@@ -342,8 +342,8 @@ name, the trim bench repeated its final run at 50.3 and 49.7% duty on transistor
 the two was at most 58 uV over the run's samples (slow_cold), within 2.6 uV of the 50% figure on
 every sample. At 50 V/V the duty cases are the 50 V/V run's offset with the model's duty term
 added, at most 46 uV. The trim bench now takes the 20 V/V duty cases from the model's duty term
-too: over the 64 transistor cases of the CI run of commit 550e028 the term was within 1.8 uV of
-them, and the row duty_model_check runs both duties on transistors at fast_hot on two samples,
+too: over the 64 transistor cases of the CI run of commit 550e028 (ota extracted) the term was
+within 1.8 uV of them, and the row duty_model_check runs both duties on transistors at fast_hot on two samples,
 at most 10 uV (CI's cost, section The benches' lengths).
 
 ## Noise
